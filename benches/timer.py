@@ -1,0 +1,55 @@
+"""Whole timer from reset through two sequenced refreshes, at the corner's temperature and supply."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tick import bench, leakage, measure
+
+LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+NETLIST = bench.ROOT / "build/rtl/tick_sequencer_synth.v"
+
+
+def main():
+    corner = bench.corner_from_env()
+    code, centre_period = bench.production_trim(corner)
+    bench.emit("code", code)
+    bench.emit("centre_period_ms", centre_period * 1e3)
+
+    # two sequenced refreshes come 200 ring periods after reset, plus margin for a slow corner
+    ring_period = centre_period / 4
+    stop = bench.RELEASE + 212 * ring_period * 1.15
+    data = bench.run_timer(corner, "timer", code, corner.temp, corner.vdd, stop)
+    time = data["time"]
+    refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd)
+    if len(refreshes) < 2:
+        raise bench.BenchError(f"{len(refreshes)} sequenced refreshes by {stop:g} s")
+    (first_start, first_end), (second_start, _) = refreshes[0], refreshes[1]
+
+    ticks = bench.tick_rises(data, corner.vdd)
+    period = measure.mean_period(ticks, first_end, second_start)
+    bench.emit("tick_period_ms", period * 1e3)
+    bench.emit("tick_error_pct", measure.error_pct(period, bench.TARGET_PERIOD))
+
+    clocks = measure.crossings(time, data["v(xtimer.clock)"], corner.vdd / 2, "rise")
+    inside = ticks[(ticks > first_end) & (ticks < second_start)]
+    per_tick = [((clocks > a) & (clocks <= b)).sum() for a, b in zip(inside[:-1], inside[1:])]
+    bench.emit("ring_periods_per_tick_min", min(per_tick))
+    bench.emit("ring_periods_per_tick_max", max(per_tick))
+    bench.emit("ring_periods_per_refresh", ((clocks > first_start) & (clocks <= second_start)).sum())
+
+    # power over one whole interval, refresh included; the meters read current into the timer as negative
+    total = 0.0
+    for block in bench.SUPPLIES:
+        current = -measure.window_average(time, data[f"i(vm_{block})"], first_start, second_start)
+        power = current * corner.vdd * 1e9
+        total += power
+        bench.emit(f"power_{block}_nw", power)
+    sequencer = leakage.netlist_leakage_nw(NETLIST, bench.pdk_path(LIBERTY))
+    bench.emit("sequencer_leakage_nw", sequencer)
+    bench.emit("power_nw", total + sequencer)
+
+
+if __name__ == "__main__":
+    main()

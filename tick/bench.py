@@ -1,0 +1,182 @@
+"""Whole-timer transient runs for the command benches.
+
+Each run is one ngspice deck written into the bench's own folder, built from signoff's header (models,
+corner, seed) and netlist (the leaf blocks), the top level spice/tick_timer.spice and the co-simulated
+sequencer. The supply is fed through 10 kohm and split by 0 V meters onto the timer's block supply pins.
+"""
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from tick import measure, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_PERIOD = 10e-3
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.2
+SUPPLIES = ("bias", "hold", "ring", "restore", "logic")
+RELEASE = 2e-3
+TRIM_STOP = 42e-3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner_from_env():
+    """The corner that signoff runs this command at."""
+    names = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_DIR",
+             "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    corner = Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        process=os.environ["SIGNOFF_PROCESS"],
+        temp=float(os.environ["SIGNOFF_TEMP"]),
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        folder=Path(os.environ["SIGNOFF_DIR"]),
+        header=Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+    )
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return corner
+
+
+def pdk_path(relative):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is unset")
+    path = Path(pdk) / relative
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path
+
+
+def stdcell_spice():
+    return pdk_path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def code_bits(code):
+    if not isinstance(code, int) or not 0 <= code <= 31:
+        raise BenchError(f"trim code {code!r} is not 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=()):
+    """Deck text for the whole timer from power-up and reset to stop seconds."""
+    bits = code_bits(code)
+    lines = [
+        f"* whole timer, {corner.name} process {corner.process}, {temp:g} C, {vdd:g} V, trim code {code}",
+        f".include {corner.header}",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        f".include {corner.netlist}",
+        f".include {stdcell_spice()}",
+        f".include {ROOT}/spice/tick_logic.spice",
+        f".include {ROOT}/spice/tick_timer.spice",
+        "",
+        "* supply through 10 kohm, one meter a block",
+        f"vsupply supply 0 pwl(0 0 10u {vdd:g})",
+        "rsupply supply vdd 10k",
+    ]
+    lines += [f"vm_{block} vdd vdd_{block} 0" for block in SUPPLIES]
+    lines += [
+        "",
+        "* reset from a driver with 10 kohm and a 1 us edge",
+        f"vreset reset_source 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 1e-6:g} {vdd:g})",
+        "rreset reset_source rst_n 10k",
+        "",
+        "* static trim pins",
+    ]
+    lines += [f"rtrim{bit} trim{bit} {'vdd' if level else '0'} 10k" for bit, level in enumerate(bits)]
+    lines += [
+        "",
+        "xtimer vdd_bias vdd_hold vdd_ring vdd_restore vdd_logic 0 rst_n",
+        "+ trim0 trim1 trim2 trim3 trim4 tick tick_timer",
+        "",
+        "* the SoC's input on tick, fed apart so that it is not counted",
+        f"vload vload 0 {vdd:g}",
+        "xload tick tick_buffered vload 0 sg13g2_buf_1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option method=gear reltol=1e-4",
+    ]
+    vectors = ["v(tick)", "v(xtimer.sample)", "v(xtimer.clock)"] + [f"i(vm_{block})" for block in SUPPLIES]
+    vectors += list(extra_saves)
+    lines += [
+        "save " + " ".join(vectors),
+        f"tran 10u {stop:g} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", vectors
+
+
+def run_deck(corner, name, text):
+    """Runs one deck with ngspice in the bench's folder; any error fails the bench."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=corner.folder,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    log_text = log.read_text(errors="replace") if log.is_file() else ""
+    bad = [line for line in log_text.splitlines()
+           if "error" in line.lower() and "errors" not in line.lower()]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): {' | '.join(bad[:3])}")
+    return corner.folder / f"{name}.txt"
+
+
+def run_timer(corner, name, code, temp, vdd, stop, extra_saves=()):
+    text, vectors = timer_deck(corner, name, code, temp, vdd, stop, extra_saves)
+    data = run_deck(corner, name, text)
+    return measure.read_wrdata(data, vectors)
+
+
+def tick_rises(data, vdd):
+    return measure.crossings(data["time"], data["v(tick)"], vdd / 2, "rise")
+
+
+def hold_period(corner, name, code, temp, vdd):
+    """One tick period from the held bias, the third after reset, so the tracking has ended."""
+    data = run_timer(corner, name, code, temp, vdd, TRIM_STOP)
+    rises = tick_rises(data, vdd)
+    after = rises[rises > RELEASE]
+    if after.size < 3:
+        raise BenchError(f"only {after.size} tick edges after reset in {name}")
+    return float(after[2] - after[1])
+
+
+def trim_period(corner, code):
+    """One tick period at 27 C and 1.2 V, as the production test measures it."""
+    return hold_period(corner, f"trim_code{code}", code, TRIM_TEMP, TRIM_VDD)
+
+
+def production_trim(corner):
+    """Production trim at this process corner: the code, and the period measured at the centre code."""
+    centre_period = trim_period(corner, trim.CENTRE_CODE)
+    return trim.choose_code(centre_period), centre_period
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
