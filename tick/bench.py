@@ -78,7 +78,11 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=()):
+# the default gmin of 1e-12 S would add picoamps to nodes that carry femtoamps
+OPTIONS = "method=gear reltol=1e-4 gmin=1e-16"
+
+
+def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTIONS, extra_lines=()):
     """Deck text for the whole timer from power-up and reset to stop seconds."""
     bits = code_bits(code)
     lines = [
@@ -114,9 +118,11 @@ def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=()):
         f"vload vload 0 {vdd:g}",
         "xload tick tick_buffered vload 0 sg13g2_buf_1",
         "",
+        *extra_lines,
+        f".options {options}",
+        "",
         ".control",
         "set num_threads=1",
-        "option method=gear reltol=1e-4",
     ]
     vectors = ["v(tick)", "v(xtimer.sample)", "v(xtimer.clock)"] + [f"i(vm_{block})" for block in SUPPLIES]
     vectors += list(extra_saves)
@@ -147,8 +153,8 @@ def run_deck(corner, name, text):
     return corner.folder / f"{name}.txt"
 
 
-def run_timer(corner, name, code, temp, vdd, stop, extra_saves=()):
-    text, vectors = timer_deck(corner, name, code, temp, vdd, stop, extra_saves)
+def run_timer(corner, name, code, temp, vdd, stop, **deck_options):
+    text, vectors = timer_deck(corner, name, code, temp, vdd, stop, **deck_options)
     data = run_deck(corner, name, text)
     return measure.read_wrdata(data, vectors)
 

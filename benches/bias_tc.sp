@@ -1,0 +1,51 @@
+bias current against temperature, 0 to 70 C
+
+* gmin at its default shifts the operating point by about 1 %, so it is lowered
+.options method=gear reltol=1e-4 abstol=1e-15 gmin=1e-16
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 10k
+vm_bias vdd vdd_bias 0
+xbias vdd_bias 0 enable sample vbias tick_bias
+xhold vdd 0 vbias enable sample iring tick_hold
+vm_ring vdd vdd_ring 0
+xring iring iring vdd_ring vdd_ring sg13_lv_pmos w=1u l=10u
+
+venable enable_source 0 {vdd}
+renable enable_source enable_in 1k
+vsample sample_source 0 {vdd}
+rsample sample_source sample_in 1k
+xbuf_enable enable enable_in vdd 0 sg13g2_buf_1
+xbuf_sample sample sample_in vdd 0 sg13g2_buf_1
+
+.nodeset v(vbias)=0.35 v(xbias.pgate)={vdd-0.6} v(xbias.arm)={vdd}
+
+.control
+set num_threads=1
+
+* one operating point a temperature, kept in shell variables across plots
+foreach t 0 27 70
+  option temp=$t
+  op
+  let bias = 0.5e9*i(vm_bias)
+  let readout = 1e9*i(vm_ring)
+  set bias_$t = $&bias
+  set readout_$t = $&readout
+end
+
+let i_0c_na = $bias_0
+let i_27c_na = $bias_27
+let i_70c_na = $bias_70
+let tc_ppm = 1e6*(i_70c_na - i_0c_na)/(70*i_27c_na)
+let curvature_pct = 100*(i_27c_na/(i_0c_na + (i_70c_na - i_0c_na)*27/70) - 1)
+let readout_27c_na = $readout_27
+let readout_tc_ppm = 1e6*($readout_70 - $readout_0)/(70*$readout_27)
+echo "i_0c_na = $&i_0c_na"
+echo "i_27c_na = $&i_27c_na"
+echo "i_70c_na = $&i_70c_na"
+echo "tc_ppm = $&tc_ppm"
+echo "curvature_pct = $&curvature_pct"
+echo "readout_27c_na = $&readout_27c_na"
+echo "readout_tc_ppm = $&readout_tc_ppm"
+.endc
+.end

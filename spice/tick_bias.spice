@@ -1,0 +1,45 @@
+* tick_bias: weak-inversion beta multiplier, on while enable or sample is high
+* junction areas are left at 0, so the kit subckt computes them from w and ng
+.subckt tick_bias vdd vss enable sample vbias
+
+* off = nor(enable, sample)
+xnor_pa nor_mid enable vdd vdd sg13_hv_pmos w=0.5u l=1u
+xnor_pb off sample nor_mid vdd sg13_hv_pmos w=0.5u l=1u
+xnor_na off enable vss vss sg13_hv_nmos w=0.5u l=1u
+xnor_nb off sample vss vss sg13_hv_nmos w=0.5u l=1u
+
+* pmos mirror, 100 um2 each
+xp1 vbias pgate vdd vdd sg13_hv_pmos w=10u l=10u
+xp2 pgate pgate vdd vdd sg13_hv_pmos w=10u l=10u
+
+* pgate at vdd while off
+* the mirror then starts from zero current, so release cannot lift arm before inject has run
+xhigh_a high_mid enable vdd vdd sg13_hv_pmos w=0.5u l=1u
+xhigh_b pgate sample high_mid vdd sg13_hv_pmos w=0.5u l=1u
+
+* output diode, 32 units of 4u x 12.5u
+* one unit is the readout in tick_hold; common centroid with it, readout unit in the middle
+xm1 vbias vbias vss vss sg13_hv_nmos w=128u l=12.5u ng=32
+* k = 6; l = 8u instead of 12.5u saves 5700 um2, lowers the current 6 % and adds about
+* +120 ppm/K to tc(i) at typical
+xm2 pgate vbias source vss sg13_hv_nmos w=491.52u l=8u ng=48
+
+* 4.3 Mohm, rhigh 10 %
+xrppd source tap vss rppd w=0.5u l=100u b=74
+xrhigh tap foot vss rhigh w=0.5u l=44u b=2
+
+* foot, opens the m2 branch
+* m2 has 61 squares at vgs = 0 and leaked 2 pA at typical into r while off
+xfoot_a foot enable vss vss sg13_hv_nmos w=1u l=1u
+xfoot_b foot sample vss vss sg13_hv_nmos w=1u l=1u
+
+* start-up
+* arm is cleared while off, so inject charges vbias until the mirror copy in release lifts arm
+xarm arm off vss vss sg13_hv_nmos w=0.5u l=1u
+xfeed feed off vdd vdd sg13_hv_pmos w=1u l=1u
+xinject vbias arm feed vdd sg13_hv_pmos w=2u l=2u
+xrelease arm pgate vdd vdd sg13_hv_pmos w=1u l=10u
+
+* vbias to vss while off
+xclamp vbias off vss vss sg13_hv_nmos w=0.5u l=1u
+.ends tick_bias
