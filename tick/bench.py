@@ -180,8 +180,8 @@ def trim_period(corner, code):
 
 def production_trim(corner):
     """Production trim at this process corner: the code, and the period measured at the centre code."""
-    centre_period = trim_period(corner, trim.CENTRE_CODE)
-    return trim.choose_code(centre_period), centre_period
+    centre_period = trim_period(corner, trim.MEASURE_CODE)
+    return trim.trim_code(centre_period), centre_period
 
 
 def emit(name, value):

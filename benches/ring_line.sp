@@ -1,0 +1,61 @@
+ring_line: ring period at 1.08 and 1.32 V supply, fixed injected current
+
+* supplies through 10 kohm
+vring sring 0 {vdd}
+rring sring vdd 10k
+vlog slog 0 {vdd}
+rlog slog vlogic 10k
+
+* fixed ring current, a bench stimulus in place of the hold readout
+iin iring 0 0.3n
+
+* trim at the centre code 13 (trim0, trim2, trim3 high)
+vc0 a0 vlogic 0
+vc1 a1 0 0
+vc2 a2 vlogic 0
+vc3 a3 vlogic 0
+vc4 a4 0 0
+xb0 t0 a0 vlogic 0 sg13g2_buf_1
+xb1 t1 a1 vlogic 0 sg13g2_buf_1
+xb2 t2 a2 vlogic 0 sg13g2_buf_1
+xb3 t3 a3 vlogic 0 sg13g2_buf_1
+xb4 t4 a4 vlogic 0 sg13g2_buf_1
+
+xring vdd 0 iring ring load0 load1 load2 irestore tick_ring
+xtrim0 load0 0 t0 t1 t2 t3 t4 tick_trim
+xtrim1 load1 0 t0 t1 t2 t3 t4 tick_trim
+xtrim2 load2 0 t0 t1 t2 t3 t4 tick_trim
+
+* restorer stand-in: its input and its bias diode
+xcin ring 0 cap_cmim w=1.8u l=1.8u
+vres sres 0 {vdd}
+xdres irestore irestore sres sres sg13_hv_pmos w=1u l=10u
+
+.option method=gear reltol=1e-4
+.save v(load0)
+
+.control
+set num_threads=1
+alter vring dc=1.08
+alter vlog dc=1.08
+alter vres dc=1.08
+tran 20u 50m
+meas tran ta when v(load0)=0.3 rise=6
+meas tran tb when v(load0)=0.3 rise=14
+alter vring dc=1.32
+alter vlog dc=1.32
+alter vres dc=1.32
+tran 20u 50m
+meas tran ta when v(load0)=0.3 rise=6
+meas tran tb when v(load0)=0.3 rise=14
+let p108 = (tran1.tb-tran1.ta)/8
+let p132 = (tran2.tb-tran2.ta)/8
+let period_108_ms = p108*1e3
+let period_132_ms = p132*1e3
+let change_pct = (p132-p108)/p108*100
+echo "period_108_ms = $&period_108_ms"
+echo "period_132_ms = $&period_132_ms"
+echo "change_pct = $&change_pct"
+.endc
+
+.end
