@@ -36,7 +36,7 @@ def main():
                            options=bench.OPTIONS + " abstol=1e-16", extra_lines=REPLICAS,
                            extra_saves=LEAKS + ("v(xtimer.xhold.hold)",))
     time = data["time"]
-    refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd)
+    refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, bench.RELEASE)
     if not refreshes:
         raise bench.BenchError(f"no sequenced refresh by {stop:g} s")
     refresh = refreshes[0][0]

@@ -22,7 +22,7 @@ def main():
     stop = bench.RELEASE + 212 * ring_period * 1.15
     data = bench.run_timer(corner, "timer", code, corner.temp, corner.vdd, stop)
     time = data["time"]
-    refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd)
+    refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, bench.RELEASE)
     if len(refreshes) < 2:
         raise bench.BenchError(f"{len(refreshes)} sequenced refreshes by {stop:g} s")
     (first_start, first_end), (second_start, _) = refreshes[0], refreshes[1]
@@ -39,10 +39,10 @@ def main():
     bench.emit("ring_periods_per_tick_max", max(per_tick))
     bench.emit("ring_periods_per_refresh", ((clocks > first_start) & (clocks <= second_start)).sum())
 
-    # power over one whole interval, refresh included; the meters read current into the timer as negative
+    # power over one whole interval, refresh included; a meter reads current into its pin as positive
     total = 0.0
     for block in bench.SUPPLIES:
-        current = -measure.window_average(time, data[f"i(vm_{block})"], first_start, second_start)
+        current = measure.window_average(time, data[f"i(vm_{block})"], first_start, second_start)
         power = current * corner.vdd * 1e9
         total += power
         bench.emit(f"power_{block}_nw", power)

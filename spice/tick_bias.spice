@@ -39,6 +39,10 @@ xarm arm off vss vss sg13_hv_nmos w=0.5u l=1u
 xfeed feed off vdd vdd sg13_hv_pmos w=1u l=1u
 xinject vbias arm feed vdd sg13_hv_pmos w=2u l=2u
 xrelease arm pgate vdd vdd sg13_hv_pmos w=1u l=10u
+* arm capacitor, 0.5 pF
+* at power-up with enable already high, pgate lags vdd on the drain junction of m2 and the release
+* copy conducts for microseconds; this keeps arm low through that lag
+xcarm arm vss cap_cmim w=18u l=18u
 
 * vbias to vss while off
 xclamp vbias off vss vss sg13_hv_nmos w=0.5u l=1u

@@ -72,8 +72,11 @@ def test_window_average_of_a_step():
 
 def test_sequenced_refreshes_skip_the_reset_tracking():
     time = np.linspace(0.0, 10.0, 10001)
-    sample = np.where((time < 1.0) | ((time > 4.0) & (time < 4.5)) | ((time > 8.0) & (time < 8.5)), 1.2, 0.0)
-    refreshes = measure.sequenced_refreshes(time, sample, 1.2)
+    # sample rises with the supply at power-up, tracks through reset and falls at 1.0
+    on = (time > 0.001) & (time < 1.0)
+    on |= ((time > 4.0) & (time < 4.5)) | ((time > 8.0) & (time < 8.5))
+    sample = np.where(on, 1.2, 0.0)
+    refreshes = measure.sequenced_refreshes(time, sample, 1.2, release=0.5)
     assert len(refreshes) == 2
     assert refreshes[0] == pytest.approx((4.0, 4.5), abs=2e-3)
     assert refreshes[1] == pytest.approx((8.0, 8.5), abs=2e-3)

@@ -18,7 +18,7 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 SUPPLIES = ("bias", "hold", "ring", "restore", "logic")
 RELEASE = 2e-3
-TRIM_STOP = 42e-3
+TRIM_STOP = 70e-3
 
 
 class BenchError(RuntimeError):
@@ -78,8 +78,13 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-# the default gmin of 1e-12 S would add picoamps to nodes that carry femtoamps
-OPTIONS = "method=gear reltol=1e-4 gmin=1e-16"
+# the default gmin of 1e-12 S would add picoamps to nodes that carry femtoamps, and with the default
+# abstol and chgtol the restorer's regeneration ends in "timestep too small"
+OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gmin=1e-16"
+
+# the three ring nodes start equal and the ring would sit at its balance point; one node's capacitor
+# starts charged, behind the cap_cmim series resistor
+RING_KICK = ".ic v(xtimer.xring.xc1.1)=0.3"
 
 
 def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTIONS, extra_lines=()):
@@ -94,6 +99,8 @@ def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTI
         f".include {stdcell_spice()}",
         f".include {ROOT}/spice/tick_logic.spice",
         f".include {ROOT}/spice/tick_timer.spice",
+        ".model tick_sequencer_vvp d_cosim(simulation=\"ivlng\" "
+        f"sim_args=[\"{ROOT}/build/rtl/tick_sequencer.vvp\"])",
         "",
         "* supply through 10 kohm, one meter a block",
         f"vsupply supply 0 pwl(0 0 10u {vdd:g})",
@@ -116,9 +123,10 @@ def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTI
         "",
         "* the SoC's input on tick, fed apart so that it is not counted",
         f"vload vload 0 {vdd:g}",
-        "xload tick tick_buffered vload 0 sg13g2_buf_1",
+        "xload tick_buffered tick vload 0 sg13g2_buf_1",
         "",
         *extra_lines,
+        RING_KICK,
         f".options {options}",
         "",
         ".control",
@@ -164,13 +172,13 @@ def tick_rises(data, vdd):
 
 
 def hold_period(corner, name, code, temp, vdd):
-    """One tick period from the held bias, the third after reset, so the tracking has ended."""
+    """The last whole tick period before the run ends, from the bias held after reset."""
     data = run_timer(corner, name, code, temp, vdd, TRIM_STOP)
     rises = tick_rises(data, vdd)
     after = rises[rises > RELEASE]
     if after.size < 3:
         raise BenchError(f"only {after.size} tick edges after reset in {name}")
-    return float(after[2] - after[1])
+    return float(after[-1] - after[-2])
 
 
 def trim_period(corner, code):

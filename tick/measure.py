@@ -81,12 +81,14 @@ def window_average(time, value, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
-def sequenced_refreshes(time, sample, vdd):
+def sequenced_refreshes(time, sample, vdd, release):
     """Start and end times of each refresh that the sequencer starts by itself.
 
-    sample is high from reset, so the first rising edge marks the first sequenced refresh.
+    sample is high through reset and the tracking after it, so only rising edges after the release
+    of reset mark sequenced refreshes.
     """
     rises = crossings(time, sample, vdd / 2, "rise")
+    rises = rises[rises > release]
     falls = crossings(time, sample, vdd / 2, "fall")
     refreshes = []
     for rise in rises:
