@@ -1,0 +1,14 @@
+/* two inverters, one nand2 and one flip-flop: 2 * 0.5 + 1.25 + 3 = 5.25 nW */
+module top(clock, a, b, q);
+  input clock;
+  wire clock;
+  input a;
+  input b;
+  output q;
+  wire _0_;
+  wire \state[0] ;
+  tiny_inv _1_ (
+    .A(a),
+    .Y(_0_)
+  );
+  tiny_inv \u_inv[1]  (.A(_0_), .Y(\state[0] ));
