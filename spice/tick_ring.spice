@@ -80,4 +80,14 @@ xmk4 vhi bn vss vss sg13_hv_nmos w=1.33u l=20u
 xmpr vref vref vhi vhi sg13_lv_pmos w=1u l=30u
 xmkr vref bn vss vss sg13_hv_nmos w=6.67u l=20u
 
+* start-up
+* After power-up the chain and bn settle from their 20 pA and 0.15 nA copies, which takes
+* tens of milliseconds. Until delay has charged, a 32-unit copy of the input current is added
+* to bn, so bn and every current on it run about 30 times higher for the first millisecond.
+* delay then sits at vdd and the switch is off with zero gate-source voltage.
+xstart_charge delay iring vdd vdd sg13_hv_pmos w=2.5u l=20u $ quarter unit
+xstart_cap delay vss cap_cmim w=10u l=10u $ delay at vdd 2 ms after power-up at typical
+xstart_boost boost iring vdd vdd sg13_hv_pmos w=32u l=2u $ 32 units
+xstart_switch bn delay boost vdd sg13_hv_pmos w=0.3u l=10u $ 44 fA off at ff 70 C
+
 .ends tick_ring

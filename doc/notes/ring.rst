@@ -15,21 +15,42 @@ source on vdd cannot sit in a well on vhi. Their current is set from vdd by the
 input mirror, so it does not move with the supply, and the clamps, which set the
 swing, have their wells on vhi.
 
-Results at 0.3 nA injected, trim code 13:
+At power-up bn (about 4.3 pF of gate in weak inversion) is charged by a 0.15 nA copy
+and the clamp chain nodes by 20 pA feeds, the top gate g4 (0.43 pF at 0.94 V) being
+the slowest. A start-up boost adds a 32-unit copy of the input current to bn until
+the node delay has been charged by a quarter-unit copy. bn, and with it the ring
+sinks, the chain and irestore, then run 30 or more times their nominal current. At
+typical delay reaches vdd about 2 ms after power-up. From then on the switch has zero
+gate-source voltage and passes 44 fA at ff and 70 C, 0.03 % of the current in bn.
+The boost has no static current and acts only after power-up, while delay is still
+below vdd.
 
-========================  =========  ======  ======
-Figure                    typical    slow    fast
-========================  =========  ======  ======
-period at 27 C (ms)       2.500      2.688   2.296
-TC(Q) (ppm/K)             3465       3405    3297
-change 1.08 V to 1.32 V   0.24 %     0.26 %  0.19 %
-power at the corner (nW)  1.38       1.24    1.53
-irestore (nA)             0.099      0.099   0.099
-========================  =========  ======  ======
+Results at 0.3 nA injected, trim code 13, and from power-up of the analog chain:
 
-The figures come from benches/ring_tc.sp and benches/ring_line.sp. TC(Q) is the chord
+==============================  =========  ======  ======
+Figure                          typical    slow    fast
+==============================  =========  ======  ======
+period at 27 C (ms)             2.500      2.688   2.296
+TC(Q) (ppm/K)                   3461       3403    3291
+change 1.08 V to 1.32 V         0.24 %     0.27 %  0.19 %
+power at the corner (nW)        1.38       1.24    1.53
+irestore (nA)                   0.099      0.099   0.099
+input current arrives (ms)      0.04       4.3     0.02
+period within 0.1 % (ms)        16.5       24.4    12.6
+==============================  =========  ======  ======
+
+The figures come from benches/ring_tc.sp, benches/ring_line.sp and benches/ring_start.sp,
+each run as ``signoff sim build/ringstart/dev.toml BENCH --corner C``. TC(Q) is the chord
 from 0 C to 70 C over the 27 C value. Ten fixed-seed mismatch samples at typical give
-TC(Q) from 3138 to 3710 ppm/K (sigma 168 ppm/K).
+TC(Q) from 3138 to 3710 ppm/K (sigma 168 ppm/K). The start-up devices leave TC(Q), the
+line change and the power within 6 ppm/K, 0.01 % and 0.001 nW of the ring without
+them. Without the boost the same bench settles at 32.7, about 53 and 19.1 ms.
+
+ring_start starts with uic and ramps the supply in 10 us through 10 kohm, with
+tick_bias and tick_hold tracking from power-up and the restorer replaced by its input
+capacitance and bias diode. A 20 fC pulse into load1 at 0.5 ms breaks the symmetry of
+the three nodes (see below). The input current is taken as arrived when the iring pin
+comes within 50 mV of its final level.
 
 Failures met
 ------------
@@ -67,8 +88,56 @@ Stacked sense switches
   Two hv switches in series gave no leakage gain over one switch of half the width
   and doubled the gate load on the node. One 5/1 switch is used.
 
+Slow start
+  bn carries about 4.3 pF of gate and is charged by a 0.15 nA copy, so it needs 15 to
+  20 ms to reach its 0.30 V operating point and then settles with a 1.0 ms time
+  constant. The chain gates are fed by 20 pA, and g4 alone needs about 0.4 pC. A
+  detector that enabled an assist from a small copy of the input current never fired,
+  because iring is coupled up to vdd by its 1250 um2 of PMOS gate during the supply
+  ramp and stays there until the input current has discharged it. A latch armed by a
+  capacitor to vdd stopped ngspice each time it fired. The boost on bn, timed by delay,
+  replaced both. Boosts held for several milliseconds
+  were slower overall, because the chain gates then sit about nU_T ln(k) above their
+  final level and relax through the chain (see the open points).
+
+Symmetric start in simulation
+  From a uic start the pull-ups charge all three nodes to the clamp within microseconds
+  while bn is still at zero, so the ring sits at its balance point and only numerical
+  noise starts it. An .ic on a ring node does not survive this. On load1 itself it is
+  lost in the 55 mohm series resistor of cap_cmim, and on the capacitor's internal node
+  (v(xring.xc1.1)) it is equalized before the bias is up or, with load1 left at 0 V
+  across the resistor, stops ngspice. The line
+  ``inudge 0 load1 pulse(0 1n 0.5m 1u 1u 20u 1)`` starts the ring both from uic and from
+  an operating point. From an operating point ``.ic v(xring.xc1.1)=0.2`` also works.
+
 Open points
 -----------
+
+The period reaches 0.1 % of its final value 12.6 to 24.4 ms after power-up (12.6 to
+20.1 ms after the input current arrives), not within 10 ms. Two time constants set the
+limit once the boost is off. bn relaxes with 1.0 ms, so a boost that leaves it a few
+nU_T high needs about 7 ms. The chain gates g2 to g4 relax with 1.6 to 2.2 ms each,
+because each diode is degenerated by the 10 pA follower below it, and they settle in
+cascade. Any state that leaves them a few millivolts off therefore costs 10 ms or more,
+and each millivolt on vhi is 0.17 % of the period. Raising the chain currents at the
+same device areas would shorten these time constants, but doubling them costs about
+0.17 nW, beyond the ring's 1.5 nW. The replica current cannot pay for it, because a
+10 pA replica (1 um by 150 um, with xmb4 cut to a third) lowered TC(Q) to 2930 ppm/K at
+typical. Taking the feed of the first cell from iring at 80 pA, with xmb1 at 20 um,
+makes the chain gates independent of the bn level. It gave 14.2, 18.4 and 11.0 ms for
+0.077 nW more (1.61 nW at fast), with TC(Q) 52 to 68 ppm/K lower.
+
+The operating point of the chain is not unique for the solver. Depending on the netlist
+it converges on the working state (bn 0.305 V, vhi 0.585 V, vbias 0.375 V, 23 nA from
+the supply) or, after dynamic gmin stepping fails, on a state with vbias at 0.58 V,
+2 uA through tick_bias and the ring at zero current (bn 5 mV). ``.nodeset v(vbias)=0.38``
+lands on the working state with and without the start-up devices.
+
+With tick_restore in the chain, ngspice stops (timestep too small) with and without
+the start-up devices, either during the supply ramp (near 6.5 us) or later while the
+ring node creeps near the restorer threshold (78 us with the boost, 17.8 ms without it),
+depending on the solver options. The ring's output stage is unchanged, so its edge is
+not faster from the start.
 
 TC(Q) moves by about 100 ppm/K per 1 % error in the ratio of sink to pull-up
 current, because the falling edge runs on their difference. The devices of that
@@ -76,5 +145,4 @@ ratio are sized for 0.25 mV to 0.35 mV each (0.45 mV per pair), and mismatch sti
 gives a sigma of 168 ppm/K in TC(Q), which is 0.7 % of period at 70 C.
 
 The chain top reaches 0.99 V at ss, 70 C and 1.08 V, which leaves 0.09 V for the
-feed. After a supply ramp the period is still 0.23 % short at 35 ms and settled by
-60 ms, because the bias gates are large.
+feed.
