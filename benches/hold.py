@@ -25,25 +25,28 @@ REPLICAS = [
 ]
 LEAKS = ("i(vm_inner)", "i(vm_junction)", "i(vm_gate)")
 
+# the ring takes up to about 25 ms to settle after power-up, so reset tracks until it has
+RELEASE = 40e-3
+
 
 def main():
     corner = bench.corner_from_env()
     code, centre_period = bench.production_trim(corner)
     bench.emit("code", code)
 
-    stop = bench.RELEASE + 106 * centre_period / 4 * 1.15
-    data = bench.run_timer(corner, "hold", code, corner.temp, corner.vdd, stop,
+    stop = bench.run_length(code, centre_period, 106, RELEASE)
+    data = bench.run_timer(corner, "hold", code, corner.temp, corner.vdd, stop, release=RELEASE,
                            options=bench.OPTIONS + " abstol=1e-16", extra_lines=REPLICAS,
                            extra_saves=LEAKS + ("v(xtimer.xhold.hold)",))
     time = data["time"]
-    refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, bench.RELEASE)
+    refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, RELEASE)
     if not refreshes:
         raise bench.BenchError(f"no sequenced refresh by {stop:g} s")
     refresh = refreshes[0][0]
 
     # the tick rising edge that ends the reset tracking opens the hold switch
     ticks = bench.tick_rises(data, corner.vdd)
-    held = ticks[(ticks > bench.RELEASE) & (ticks < refresh)]
+    held = ticks[(ticks > RELEASE) & (ticks < refresh)]
     if held.size < 10:
         raise bench.BenchError(f"only {held.size} tick edges in the hold")
     first = held[1] - held[0]

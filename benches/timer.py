@@ -17,9 +17,8 @@ def main():
     bench.emit("code", code)
     bench.emit("centre_period_ms", centre_period * 1e3)
 
-    # two sequenced refreshes come 200 ring periods after reset, plus margin for a slow corner
-    ring_period = centre_period / 4
-    stop = bench.RELEASE + 212 * ring_period * 1.15
+    # two sequenced refreshes come about 202 ring periods after reset
+    stop = bench.run_length(code, centre_period, 206)
     data = bench.run_timer(corner, "timer", code, corner.temp, corner.vdd, stop)
     time = data["time"]
     refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, bench.RELEASE)

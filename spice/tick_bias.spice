@@ -37,12 +37,13 @@ xfoot_b foot sample vss vss sg13_hv_nmos w=1u l=1u
 * arm is cleared while off, so inject charges vbias until the mirror copy in release lifts arm
 xarm arm off vss vss sg13_hv_nmos w=0.5u l=1u
 xfeed feed off vdd vdd sg13_hv_pmos w=1u l=1u
-xinject vbias arm feed vdd sg13_hv_pmos w=2u l=2u
+* l = 10u limits the injected charge; at 2u each refresh cost 78 pC more, 0.37 nW
+xinject vbias arm feed vdd sg13_hv_pmos w=2u l=10u
 xrelease arm pgate vdd vdd sg13_hv_pmos w=1u l=10u
-* arm capacitor, 0.5 pF
+* arm capacitor, 0.1 pF
 * at power-up with enable already high, pgate lags vdd on the drain junction of m2 and the release
 * copy conducts for microseconds; this keeps arm low through that lag
-xcarm arm vss cap_cmim w=18u l=18u
+xcarm arm vss cap_cmim w=8u l=8u
 
 * vbias to vss while off
 xclamp vbias off vss vss sg13_hv_nmos w=0.5u l=1u

@@ -7,6 +7,7 @@ sequencer. The supply is fed through 10 kohm and split by 0 V meters onto the ti
 
 import os
 import subprocess
+import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -87,7 +88,8 @@ OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gmin=1e-16"
 RING_KICK = ".ic v(xtimer.xring.xc1.1)=0.3"
 
 
-def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTIONS, extra_lines=()):
+def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTIONS, extra_lines=(),
+               release=RELEASE, kick=RING_KICK):
     """Deck text for the whole timer from power-up and reset to stop seconds."""
     bits = code_bits(code)
     lines = [
@@ -110,7 +112,7 @@ def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTI
     lines += [
         "",
         "* reset from a driver with 10 kohm and a 1 us edge",
-        f"vreset reset_source 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 1e-6:g} {vdd:g})",
+        f"vreset reset_source 0 pwl(0 0 {release:g} 0 {release + 1e-6:g} {vdd:g})",
         "rreset reset_source rst_n 10k",
         "",
         "* static trim pins",
@@ -126,7 +128,7 @@ def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTI
         "xload tick_buffered tick vload 0 sg13g2_buf_1",
         "",
         *extra_lines,
-        RING_KICK,
+        kick,
         f".options {options}",
         "",
         ".control",
@@ -187,9 +189,22 @@ def trim_period(corner, code):
 
 
 def production_trim(corner):
-    """Production trim at this process corner: the code, and the period measured at the centre code."""
+    """Production trim at this process corner: the code, and the period measured at the centre code.
+
+    A code clamped at the end of the range is printed as trim_clamped = 1.
+    """
     centre_period = trim_period(corner, trim.MEASURE_CODE)
-    return trim.trim_code(centre_period), centre_period
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always", RuntimeWarning)
+        code = trim.trim_code(centre_period)
+    emit("trim_clamped", int(bool(caught)))
+    return code, centre_period
+
+
+def run_length(code, centre_period, ring_periods, release=RELEASE):
+    """Run length after reset for this many ring periods at the trimmed code, with room for the
+    corner's temperature and supply."""
+    return release + ring_periods * trim.tick_period(code, centre_period) / 4 * 1.15
 
 
 def emit(name, value):

@@ -1,0 +1,47 @@
+"""A 20 us reset from power-up with the hold at 0 V, for both levels of the clock when it ends."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from tick import bench, measure
+
+PULSE = 20e-6
+STOP = 80e-3
+
+# the charged node sets which ring node leads, so the restorer starts on either level
+KICKS = {"a": ".ic v(xtimer.xring.xc1.1)=0.3", "b": ".ic v(xtimer.xring.xc2.1)=0.3"}
+
+
+def main():
+    corner = bench.corner_from_env()
+    code, _ = bench.production_trim(corner)
+    bench.emit("code", code)
+    levels = set()
+    for key, kick in KICKS.items():
+        data = bench.run_timer(corner, f"reset_{key}", code, corner.temp, corner.vdd, STOP,
+                               release=PULSE, kick=kick, extra_saves=("v(xtimer.xhold.hold)",))
+        time = data["time"]
+        level = int(np.interp(PULSE, time, data["v(xtimer.clock)"]) > corner.vdd / 2)
+        levels.add(level)
+        falls = measure.crossings(time, data["v(xtimer.sample)"], corner.vdd / 2, "fall")
+        falls = falls[falls > PULSE]
+        if not falls.size:
+            raise bench.BenchError(f"tracking never ended in reset_{key}")
+        ticks = bench.tick_rises(data, corner.vdd)
+        ticks = ticks[ticks > falls[0]]
+        if ticks.size < 3:
+            raise bench.BenchError(f"only {ticks.size} tick edges after tracking in reset_{key}")
+        held = np.interp(falls[0] + 1e-3, time, data["v(xtimer.xhold.hold)"])
+        bench.emit(f"clock_at_release_{key}", level)
+        bench.emit(f"tracking_ms_{key}", (falls[0] - PULSE) * 1e3)
+        bench.emit(f"held_v_{key}", held)
+        bench.emit(f"period_ms_{key}", (ticks[-1] - ticks[-2]) * 1e3)
+    bench.emit("clock_levels_seen", len(levels))
+
+
+if __name__ == "__main__":
+    main()
