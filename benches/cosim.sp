@@ -22,6 +22,7 @@ vreset reset_source 0 pwl(0 0 2.12m 0 2.121m {vdd} 204.58m {vdd} 204.581m 0 204.
 rreset reset_source rst_n 10k
 
 xrestore vdd 0 ring irestore clock tick_restore
+.include $ROOT/spice/tick_logic.spice
 xlogic vdd 0 clock rst_n enable sample tick tick_logic
 
 * the nodes carry tens of picoamps, so the current and charge tolerances are cut to match;

@@ -1,4 +1,9 @@
-"""A 20 us reset from power-up with the hold at 0 V, for both levels of the clock when it ends."""
+"""A 20 us reset from power-up with the hold at 0 V, with either ring node leading.
+
+The ring has not started 20 us after power-up, so the restorer still holds the clock at the level it
+powers up in; clock_levels_seen counts the levels met at release. The tracking logic for both
+levels is shown by the cosim bench.
+"""
 
 import sys
 from pathlib import Path
@@ -12,7 +17,7 @@ from tick import bench, measure
 PULSE = 20e-6
 STOP = 80e-3
 
-# the charged node sets which ring node leads, so the restorer starts on either level
+# the charged node sets which ring node leads once the ring starts
 KICKS = {"a": ".ic v(xtimer.xring.xc1.1)=0.3", "b": ".ic v(xtimer.xring.xc2.1)=0.3"}
 
 

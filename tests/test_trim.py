@@ -5,8 +5,9 @@ import pytest
 
 from tick.trim import LAST_CODE, MEASURE_CODE, TARGET_TICK, tick_period, trim_code
 
-# ring period (ms) at codes 0 to 31, typical corner, fixed 0.3 nA, from
-# `signoff sim build/ringtrim/dev.toml ring_trim --corner typical`
+# ring period (ms) at codes 0 to 31, typical corner, fixed 0.3 nA, from the ring_trim bench at
+# typical on the ring before its power-up boost; `signoff sim signoff/timer.toml ring_trim --corner
+# typical` on the present ring gives codes 0, 1, 13, 30 and 31 within 0.01 % of these
 RING_MS = [
     1.88497, 1.93218, 1.97949, 2.02670, 2.07426, 2.12148, 2.16878, 2.21597,
     2.26354, 2.31075, 2.35804, 2.40525, 2.45280, 2.49999, 2.54729, 2.59448,

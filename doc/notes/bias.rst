@@ -13,7 +13,7 @@ rest of the refresh.
 Results
 -------
 
-Schematic, ``signoff sim build/biashold/dev.toml BENCH --corner C --samples 0``:
+Schematic, ``signoff sim signoff/timer.toml BENCH --corner C --samples 0``:
 
 ================================  ========  ========  ========
 Figure                            slow      typical   fast
@@ -64,3 +64,16 @@ Off current through the second device
 Default gmin in the testbenches
   At the default gmin of 1e-12 S, the off current read 56 pA at typical instead of 0.27 pA and the
   readout current was 1 % high. Every bench of this block sets gmin to 1e-16.
+
+Start-up released during the supply ramp
+  In the whole timer, reset holds enable high from power-up, so the start-up node was never cleared
+  by an off period. During a 10 us supply ramp the mirror gate lagged vdd on the drain junction of
+  the second device, the release copy conducted and lifted arm within 10 us, and the injector stopped
+  before vbias had moved. The hold was still at 27 mV after 80 ms. A 0.1 pF cap_cmim on arm now holds
+  it low through that lag, and the bias settles within 1 ms at every corner.
+
+Charge of the start-up injector
+  With a 0.5 pF arm capacitor and the injector at L = 2 um, each turn-on drew 151 pC from the supply
+  where the two branches need about 55 pC, and the bias block averaged 0.70 nW at typical. The
+  injector is now drawn at L = 10 um with the 0.1 pF capacitor, which gives 73 pC per turn-on (scratch
+  copies of bias_start that integrate the supply current over the refresh).

@@ -1,8 +1,9 @@
 tick_hold design notes
 ======================
 
-The bias voltage is sampled through two stacked sg13_hv NMOS switches, both gated by sample, onto a
-1 pF intermediate node (mid) and a 10 pF hold node, both cap_cmim. The held gate drives one sg13_hv
+The bias voltage is sampled through two stacked sg13_hv NMOS switches onto a 1 pF intermediate node
+(mid) and a 10 pF hold node, both cap_cmim. The outer switch closes with enable and the inner one
+with sample, so mid has followed vbias for half a ring period before the hold is connected. The held gate drives one sg13_hv
 readout unit matched to the output device of tick_bias (same 4 um by 12.5 um unit, 1 of 32), so the
 ring receives about 0.33 nA at typical. The readout drain is cascoded by an sg13_hv NMOS with its gate
 on vdd, and the cascode drain is the iring pin. The readout current changes by at most 0.25 % for an
@@ -20,27 +21,29 @@ the hold.
 Results
 -------
 
-Schematic, ``signoff sim build/biashold/dev.toml hold --corner C --samples 0``. Leakage is positive
-when it discharges the hold, and a positive drift is a longer period.
+The hold bench runs the whole timer at fast with abstol and gmin at 1e-16, releases reset 40 ms after
+power-up so that the ring has settled, and compares the first and last tick periods of the hold that
+follows. Leakage comes from replica devices on a copy of the held voltage, which repeat the inner
+switch and readout sizes and must be kept equal to them. Leakage is positive when it discharges the
+hold, and a positive drift is a longer period.
 
-=============================  ========  ========  ========
-Figure                         slow      typical   fast
-=============================  ========  ========  ========
-hold.drift_pct                 -0.001    0.040     -0.099
-readout after the switch (nA)  0.271     0.332     0.428
-sampling pedestal (mV)         -0.145    -0.219    -0.418
-switch channel (fA)            -0.62     -0.83     -4.04
-hold-side junction (fA)        0.38      0.85      2.97
-readout gate (fA)              0.001     -0.004    0.011
-sum (fA)                       -0.24     0.03      -1.05
-hold change over 250 ms (mV)   0.0005    -0.014    0.041
-=============================  ========  ========  ========
+``signoff sim signoff/timer.toml hold --corner fast --samples 0``:
 
-The channel leakage flows from mid (at vdd) into the hold, against the junction leakage. The hold
-change implies a further 0.2 to 0.5 fA that no replica accounts for. The kit's cap_cmim model has no
-leakage element, so the capacitor's leakage is not simulated. The cascode gate is on vdd and does not
-touch the hold. The leakage figures come from replica devices in the testbench, which repeat the inner
-switch and readout sizes and must be kept equal to them.
+=============================  ========
+Figure                         fast
+=============================  ========
+hold.drift_pct                 0.35
+first and last period (ms)     9.819, 9.854
+hold change over the hold (mV) -0.30
+switch channel (fA)            -4.04
+hold-side junction (fA)        2.97
+readout gate (fA)              -0.10
+sum (fA)                       -1.17
+=============================  ========
+
+The channel leakage flows from mid (at vdd) into the hold, against the junction leakage. The kit's
+cap_cmim model has no leakage element, so the capacitor's leakage is not simulated. The cascode gate
+is on vdd and does not touch the hold.
 
 Failures met
 ------------
@@ -57,15 +60,20 @@ Mid charge on the hold when sample rises
   The pull-up leaves mid at vdd, so at the start of every sample its 1 pF is shared with vbias and the
   hold. At ss and 0 C this raises them by about 20 mV, and the hold comes within 0.1 mV of its final
   value only 1.04 ms after sample rises (typical 0.36 ms), against a target of 0.25 ms and a window
-  of 1.25 ms. The bias loop sets the recovery. Gating the outer switch with enable instead of sample,
-  so that mid follows vbias during the first half of the refresh, gives 0.10 ms at ss and 0 C. This
-  is not built because it changes the block's specified function.
+  of 1.25 ms. The bias loop sets the recovery. The outer switch is now gated by enable, so mid
+  follows vbias during the first half of the refresh, and the hold comes within 0.1 mV 0.10 ms after
+  sample rises at ss and 0 C.
 
 abstol of 1e-16 in the hold testbench
-  The transient stopped with a time step too small whenever a current meter carried femtoamps
-  through a device with lv gate current (the sg13_lv_pmos stand-in while the hold was at 0 V, or the
-  meter on the block supply at ss and 0 C). The hold starts at 0.3 V, so the readout always conducts,
-  and the block supplies carry no meter in that bench.
+  In the first block-level hold bench, with an sg13_lv_pmos stand-in for the ring input, the
+  transient stopped with a time step too small whenever a current meter carried femtoamps through a
+  device with lv gate current. The hold bench now runs the whole timer, where the ring's input is an
+  sg13_hv PMOS.
+
+Drift read during the ring's start-up
+  The first whole-timer hold bench released reset 2 ms after power-up and read 11.5 % of drift at
+  fast, while the hold itself moved 0.3 mV. The first period of the hold fell inside the ring's
+  start-up, which takes up to 25 ms. Reset is now released at 40 ms.
 
 Capacitor replica
   A cap_cmim replica on a fixed voltage read -1.4 fA. Its 55 mohm series resistor turns one rounding

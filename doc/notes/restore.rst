@@ -26,7 +26,7 @@ cap_cmim inside the block supplies the edges against the 10 kohm source.
 Results
 -------
 
-Schematic, ``signoff sim build/restoreseq/dev.toml restore --corner C``. The ring node is a 0.5 V
+Schematic, ``signoff sim signoff/timer.toml restore --corner C --samples 0``. The ring node is a 0.5 V
 ramp of 0.5 ms through 490 kohm of rhigh into 0.3 pF, irestore is sunk by 0.1 nA, and clock drives
 the sequencer's pin load (one sg13g2_nand4_1, as in tick_logic). Thresholds come from a DC sweep of a
 second instance on an ideal input. Energy per edge is the supply energy over one rising and one

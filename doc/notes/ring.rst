@@ -40,7 +40,7 @@ period within 0.1 % (ms)        16.5       24.4    12.6
 ==============================  =========  ======  ======
 
 The figures come from benches/ring_tc.sp, benches/ring_line.sp and benches/ring_start.sp,
-each run as ``signoff sim build/ringstart/dev.toml BENCH --corner C``. TC(Q) is the chord
+each run as ``signoff sim signoff/timer.toml BENCH --corner C --samples 0``. TC(Q) is the chord
 from 0 C to 70 C over the 27 C value. Ten fixed-seed mismatch samples at typical give
 TC(Q) from 3138 to 3710 ppm/K (sigma 168 ppm/K). The start-up devices leave TC(Q), the
 line change and the power within 6 ppm/K, 0.01 % and 0.001 nW of the ring without

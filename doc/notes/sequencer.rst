@@ -52,7 +52,7 @@ sg13g2_inv_1      2      0.0630 each
 total             21     5.42
 ================  =====  ==============
 
-The co-simulation, ``signoff sim build/restoreseq/dev.toml cosim --corner C``, runs tick_restore and
+The co-simulation, ``signoff sim signoff/timer.toml cosim --corner C --samples 0``, runs tick_restore and
 tick_logic from a 0.5 V triangle of 1 ms period through 490 kohm of rhigh, and releases rst_n once
 with clock low and once, after a 20 us pulse, with clock high.
 

@@ -1,0 +1,115 @@
+Recorded runs
+=============
+
+Every figure here comes from the schematic (transistors with the kit's junction areas and the
+estimated wire loads in each block) and names the run that made it. ``signoff sim signoff/timer.toml
+BENCH --corner C --samples 0`` is written as BENCH at C. The corners are typical (tt, 1.2 V, 27 C),
+slow (ss, 1.08 V, 0 C, R and C wcs) and fast (ff, 1.32 V, 70 C, R and C bcs). The runs were made on
+commit 1dbd566 with the sources of this commit; bias figures were rerun after the injector change.
+
+Whole timer
+-----------
+
+The timer bench trims at 27 C and 1.2 V, then runs from power-up through reset and two sequenced
+refreshes, and takes the mean tick period between them.
+
+================================  =========  =========  =========
+timer                             slow       typical    fast
+================================  =========  =========  =========
+trim code                         9          19         31 (clamped)
+tick period (ms)                  9.949      10.065     9.855
+tick_error_pct                    -0.51      +0.65      -1.45
+ring periods per tick             4          4          4
+ring periods per refresh          100        100        100
+CPU time of the bench (s)         649        728        691
+================================  =========  =========  =========
+
+POWER_TABLE
+
+The sequencer leakage is the Liberty sum of the synthesized netlist (typical 1.2 V Liberty, 8
+sg13g2_dfrbpq_1 and 12 gates), printed by ``make -C rtl leakage``. The power row is judged at
+typical only. At fast the interface buffers and the clock-load cell in tick_logic leak 21.8 nW and
+the restorer 3.4 nW, so the whole timer draws 33.9 nW there (timer at fast).
+
+Period, temperature, supply and hold
+------------------------------------
+
+=======================================  =========  =========  =========
+Figure                                   slow       typical    fast
+=======================================  =========  =========  =========
+period_27c, trim.error_pct               -0.04      (timer)    -1.90
+trim code, period at code 13 (ms)        9, 10.836  19, 9.037  31, 7.373
+line.change_pct, 1.08 to 1.32 V          .          0.21       .
+tempco.deviation_pct                     .          0.87       .
+hold.drift_pct across one hold           .          .          0.35
+=======================================  =========  =========  =========
+
+Runs: trim at slow and fast; timer at typical (the trim step of the timer bench prints the same code
+and centre period as the trim bench); line and tempco at typical; hold at fast. A dot is a run not
+made outside CI. tempco at typical gave 9.977, 10.065, 10.133 and 10.103 ms at 0, 27, 50 and 70 C.
+
+At fast the untrimmed period is 26 % short, more than the -21 % that the plan allowed for the R and C
+corners, so the production trim clamps at code 31 and leaves -1.9 %. The trim range has to be moved
+up, or its step made finer at the top, before the mismatch rows at fast can pass.
+
+Held-node leakage at fast, from the replicas in the hold bench (positive discharges the hold): switch
+channel -4.04 fA, hold-side junction +2.97 fA, readout gate -0.10 fA, in all -1.17 fA. The hold moved
+-0.30 mV over the hold. The kit's cap_cmim model has no leakage element, so the capacitor's own
+leakage is not simulated.
+
+Temperature coefficients and the resistor mix
+---------------------------------------------
+
+=============================  ===========  ===========  ===========
+Figure                         slow         typical      fast
+=============================  ===========  ===========  ===========
+TC(Q), ring_tc (ppm/K)         3403         3461         3291
+TC(I), bias_tc (ppm/K)         3397         3364         3324
+=============================  ===========  ===========  ===========
+
+TC(Q) is taken with 0.3 nA injected into the ring. TC(I) is taken with the committed resistor, 3.88
+Mohm of rppd in series with 0.39 Mohm of rhigh, so rhigh carries 9 % of the resistance. The bias
+current moves by about 27 ppm/K for each percent of rhigh; the all-rppd and all-rhigh ends were
+3106 and 5784 ppm/K at typical (bias_tc on copies of tick_bias with one resistor type, not kept).
+The mix was frozen with TC(I) 100 ppm/K below TC(Q) at typical, which the tempco run shows as a
+0.4 % rise from 27 to 70 C. Matching at typical needs rhigh near 13 %, which is the next step.
+
+Blocks
+------
+
+=============================================  =========  =========  =========
+Figure                                         slow       typical    fast
+=============================================  =========  =========  =========
+bias current per branch, bias_loop (nA)        8.68       10.67      13.80
+bias_loop.gain_db                              -8.79      -8.79      -8.79
+bias_start.error_pct                           0.0004     0.0003     0.0001
+bias off current, bias_start (pA)              0.09       0.27       4.8
+readout current, bias_start (nA)               0.271      0.334      0.433
+ring period at 0.3 nA, ring_tc (ms)            2.688      2.500      2.296
+ring line change at 0.3 nA, ring_line (%)      0.27       0.24       0.19
+ring power at 0.3 nA, ring_tc (nW)             1.24       1.38       1.53
+trim range code 31 / code 0, ring_trim         1.799      1.778      1.759
+ring settled after power-up, ring_start (ms)   24.8       21.4       18.2
+restore energy per edge (fJ)                   28.8       50.4       100
+restore power at 800 edges/s (nW)              0.15       0.30       3.34
+restore thresholds rising / falling (V)        0.38/0.36  0.28/0.25  0.16/0.12
+=============================================  =========  =========  =========
+
+Runs: bias_loop, bias_start, bias_tc, ring_tc, ring_line, ring_trim, ring_start and restore at each
+corner. ring_trim is monotonic over all 32 codes at every corner.
+
+Reset
+-----
+
+The reset bench (D4) releases a 20 us reset 20 us after power-up, with the hold at 0 V, for two
+starting phases of the ring. At slow, tracking lasted 7.46 and 7.55 ms, the hold reached 0.4557 V
+and the tick period then was 9.949 ms in both (reset at slow). The clock was high at release in both
+runs, because the ring had not started yet; the tracking logic for a release with the clock low is
+shown by the cosim bench.
+
+Planted fault
+-------------
+
+tests/faults/bias_k_ratio.patch draws the second device of the beta multiplier at a third of its
+width, so K is 2. On a copy of the project, bias_loop at typical gave -4.0 dB against the limit of
+-6 dB. CI plants it through the [[fault]] entry of signoff/timer.toml.
