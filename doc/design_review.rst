@@ -120,6 +120,8 @@ Second review
      - Mismatch alone can exceed the trim range left by the corners, and the mismatch rows run at
        typical only.
      - risks period_27c_mismatch
-     - Not closed in this first cut. The readout current sigma and the trim margin at each corner
-       are recorded, and the mismatch rows at slow and fast are listed in signoff/pending.
-     - period_27c_mismatch at typical; signoff/pending
+     - Still open. Ten draws at typical move the period at code 13 with a sigma of 6.6 % and need
+       codes 13 to 25; all ten trim to within 0.8 %. At fast the nominal part already needs code 31,
+       so draws there would exceed the range. The range must be moved up and the ratio pairs
+       enlarged; the mismatch draws at slow and fast are listed in signoff/pending.
+     - period_27c_mismatch at typical (trim with 10 draws); signoff/pending

@@ -4,8 +4,11 @@ Recorded runs
 Every figure here comes from the schematic (transistors with the kit's junction areas and the
 estimated wire loads in each block) and names the run that made it. ``signoff sim signoff/timer.toml
 BENCH --corner C --samples 0`` is written as BENCH at C. The corners are typical (tt, 1.2 V, 27 C),
-slow (ss, 1.08 V, 0 C, R and C wcs) and fast (ff, 1.32 V, 70 C, R and C bcs). The runs were made on
-commit 1dbd566 with the sources of this commit; bias figures were rerun after the injector change.
+slow (ss, 1.08 V, 0 C, R and C wcs) and fast (ff, 1.32 V, 70 C, R and C bcs). The runs at typical,
+the block benches and the hold bench were made on commit 1dbd566, whose circuits are those of this
+release. The timer, trim and reset runs at slow and fast, and line and tempco at typical, were made
+on commit 8e93113, before the start-up injector of tick_bias was lengthened; that change moves only
+the charge drawn at each refresh.
 
 Whole timer
 -----------
@@ -22,9 +25,32 @@ tick_error_pct                    -0.51      +0.65      -1.45
 ring periods per tick             4          4          4
 ring periods per refresh          100        100        100
 CPU time of the bench (s)         649        728        691
+power_nw                          7.11       8.11       33.9
 ================================  =========  =========  =========
 
-POWER_TABLE
+Power at typical, averaged over the interval from the first sequenced refresh to the second, the
+refresh included (timer at typical, after the injector change):
+
+==============================================  ========  ========
+Item                                            nW        budget
+==============================================  ========  ========
+tick_bias, on 1 % of the time                   0.32      0.35
+tick_hold                                       0.004     0.1
+tick_ring with its mirrors and clamp            1.53      1.5
+tick_restore                                    0.32      0.3
+tick_logic: three buf_1 and the clock load      0.53      0.35
+sequencer leakage, Liberty sum                  5.42      4.8
+total, power_nw                                 8.11      8.0
+==============================================  ========  ========
+
+The power row is missed by 0.11 nW. Before the injector change the bias block took 0.70 nW and the
+total was 8.49 nW (timer at typical on commit 8e93113). The sequencer is the largest term: its
+rst_n term on enable and sample, which the co-simulation needs because Icarus starts with no reset
+edge, costs 0.14 nW, and the nand4 that stands for the clock pins adds 0.09 nW that the Liberty sum
+already holds.
+
+The timer bench took 728 s of CPU at typical, 649 s at slow and 691 s at fast, against the plan's
+10 minutes. Most time points fall on the restorer's sub-nanosecond latch edges.
 
 The sequencer leakage is the Liberty sum of the synthesized netlist (typical 1.2 V Liberty, 8
 sg13g2_dfrbpq_1 and 12 gates), printed by ``make -C rtl leakage``. The power row is judged at
@@ -39,14 +65,15 @@ Figure                                   slow       typical    fast
 =======================================  =========  =========  =========
 period_27c, trim.error_pct               -0.04      (timer)    -1.90
 trim code, period at code 13 (ms)        9, 10.836  19, 9.037  31, 7.373
-line.change_pct, 1.08 to 1.32 V          .          0.21       .
-tempco.deviation_pct                     .          0.87       .
-hold.drift_pct across one hold           .          .          0.35
+line.change_pct, 1.08 to 1.32 V          0.005      0.21       0.28
+tempco.deviation_pct                     0.44       0.87       0.85
+hold.drift_pct across one hold           0.13       .          0.35
 =======================================  =========  =========  =========
 
 Runs: trim at slow and fast; timer at typical (the trim step of the timer bench prints the same code
-and centre period as the trim bench); line and tempco at typical; hold at fast. A dot is a run not
-made outside CI. tempco at typical gave 9.977, 10.065, 10.133 and 10.103 ms at 0, 27, 50 and 70 C.
+and centre period as the trim bench); line and tempco at each corner; hold at slow and fast. A dot
+is a run not made outside CI. tempco at typical gave 9.977, 10.065, 10.133 and 10.103 ms at 0, 27,
+50 and 70 C. line, tempco and hold at slow and fast, and hold at slow, were run on commit 1dbd566.
 
 At fast the untrimmed period is 26 % short, more than the -21 % that the plan allowed for the R and C
 corners, so the production trim clamps at code 31 and leaves -1.9 %. The trim range has to be moved
@@ -97,6 +124,23 @@ restore thresholds rising / falling (V)        0.38/0.36  0.28/0.25  0.16/0.12
 
 Runs: bias_loop, bias_start, bias_tc, ring_tc, ring_line, ring_trim, ring_start and restore at each
 corner. ring_trim is monotonic over all 32 codes at every corner.
+
+Mismatch
+--------
+
+Ten fixed-seed draws at typical (``signoff sim signoff/timer.toml BENCH --corner typical --samples
+10``):
+
+===========================  ==================================================
+Bench                        Result over the ten draws
+===========================  ==================================================
+trim                         error_pct -0.78 to +0.72 %, codes 13 to 25, period
+                             at code 13 8.11 to 9.92 ms (sigma 0.60 ms)
+bias_start                   error_pct at most 0.0005 %, readout 0.316 to
+                             0.367 nA (sigma 5 %)
+tempco                       deviation_pct 0.36 to 2.12 %, worst at 0 C or 70 C
+                             by draw, codes 13 to 25
+===========================  ==================================================
 
 Reset
 -----
