@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/timer.toml
 
-.PHONY: setup build rtl test timer signoff pending clean
+.PHONY: setup build rtl test timer signoff pending clean offset-run
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,3 +27,10 @@ pending:
 
 clean:
 	rm -rf build
+
+# tempco at typical on a copy with 3 mV on the readout pair
+offset-run: setup build
+	rm -rf build/offset-run && mkdir -p build/offset-run
+	git archive HEAD | tar -x -C build/offset-run
+	cd build/offset-run && patch -p1 < ../../tests/cases/readout_offset.patch
+	cd build/offset-run && $(MAKE) -C rtl all && signoff sim $(CONFIG) tempco --corner typical --samples 0 --out out
