@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below is answered in the circuits, the logic or the
 benches, and each names the test or run that covers it. Benches are run by ``signoff run
-signoff/timer.toml`` in CI unless the entry says otherwise. Runs kept outside CI are make targets,
-and their results are recorded in doc/runs.rst.
+signoff/timer.toml`` in CI unless the entry says otherwise. A run kept outside CI is a make target,
+and its result is recorded in doc/runs.rst.
 
 First review
 ------------
@@ -44,8 +44,8 @@ First review
      - risks function
      - Tracking lasts until the second rising clock edge after rst_n rises. Only rst_n restarts a
        stopped ring, which the datasheet states.
-     - cosim bench (tracking length for both starting clock levels); ``make reset-runs`` at slow and
-       fast with a 20 us rst_n and the hold from 0 V
+     - cosim bench (tracking for both clock levels at release); reset bench at every corner (a 20 us
+       rst_n from power-up with the hold at 0 V)
    * - D5
      - A 1.6 to 1 trim range lopsided about code 16 does not reach the fast corner when rhigh carries
        a third of the resistance.
@@ -65,7 +65,8 @@ First review
      - risks tempco_mismatch
      - Few ratio stages, the hv readout pair at one unit of the 32-unit output device, common
        centroid intended.
-     - tempco_mismatch (10 draws); ``make offset-run`` puts 3 mV on the readout pair
+     - tempco_mismatch (10 draws); ``make offset-run`` puts 3 mV on the readout pair, outside CI,
+       recorded in doc/runs.rst
    * - D8
      - adc_bridge defaults pass x on a slow crossing and count each edge twice, and a 1.0 V
        dac_bridge high leaves a buf_1 drawing current.

@@ -101,8 +101,7 @@ def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTI
         f".include {stdcell_spice()}",
         f".include {ROOT}/spice/tick_logic.spice",
         f".include {ROOT}/spice/tick_timer.spice",
-        ".model tick_sequencer_vvp d_cosim(simulation=\"ivlng\" "
-        f"sim_args=[\"{ROOT}/build/rtl/tick_sequencer.vvp\"])",
+        f".model tick_sequencer_vvp d_cosim(simulation=\"ivlng\" sim_args=[\"{SEQUENCER}\"])",
         "",
         "* supply through 10 kohm, one meter a block",
         f"vsupply supply 0 pwl(0 0 10u {vdd:g})",
@@ -148,8 +147,23 @@ def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTI
     return "\n".join(lines) + "\n", vectors
 
 
+# ngspice lowercases the d_cosim arguments, so the compiled sequencer is linked into the run folder
+# under a lowercase name and given by a relative path
+SEQUENCER = "tick_sequencer.vvp"
+
+
+def link_sequencer(folder):
+    built = ROOT / "build/rtl/tick_sequencer.vvp"
+    if not built.is_file():
+        raise BenchError(f"{built} is missing: run make build")
+    link = folder / SEQUENCER
+    if not link.exists():
+        link.symlink_to(built)
+
+
 def run_deck(corner, name, text):
     """Runs one deck with ngspice in the bench's folder; any error fails the bench."""
+    link_sequencer(corner.folder)
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     deck.write_text(text)
@@ -157,7 +171,8 @@ def run_deck(corner, name, text):
                             stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     log_text = log.read_text(errors="replace") if log.is_file() else ""
     bad = [line for line in log_text.splitlines()
-           if "error" in line.lower() and "errors" not in line.lower()]
+           if ("error" in line.lower() and "errors" not in line.lower()) or "unable to open" in line.lower()
+           or "mismatched xspice/co-simulator" in line.lower()]
     if result.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): {' | '.join(bad[:3])}")
     return corner.folder / f"{name}.txt"

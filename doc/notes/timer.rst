@@ -35,3 +35,10 @@ Run length from the untrimmed period
   The timer and hold benches sized their runs from the period at code 13. At fast the trim moves to
   code 31, a third longer, and the hold bench ended before the first refresh. Run lengths now come
   from the trimmed period.
+
+Sequencer path lowercased
+  ngspice lowercases the arguments of a d_cosim model card, so a clone in a folder whose name has
+  capitals could not open the compiled sequencer, and ngspice then waited forever instead of
+  failing. The harness links the compiled sequencer into each run folder under a lowercase name,
+  gives it by a relative path, and fails a run whose log reports an unopened file or mismatched
+  co-simulator ports.
