@@ -142,6 +142,16 @@ tempco                       deviation_pct 0.36 to 2.12 %, worst at 0 C or 70 C
                              by draw, codes 13 to 25
 ===========================  ==================================================
 
+Readout offset
+--------------
+
+``make offset-run`` (outside CI) puts 3 mV in series with the source of the hold readout on a copy
+of the project, which stands for a 3 mV threshold offset of the bias output and readout pair, and
+runs tempco at typical. The trim chose code 12 instead of 19, and the period was 9.971, 9.943, 9.927
+and 9.825 ms at 0, 27, 50 and 70 C, a deviation of 1.19 % (worst at 70 C) against 0.87 % without
+the offset. The offset moved the 70 C point by -1.6 % against the 27 C value, about 0.5 % per mV,
+near the plan's 0.37 % per mV.
+
 Reset
 -----
 
