@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed twice before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below is answered in the circuits, the logic or the
-benches, and each names the test or run that covers it. Benches are run by ``signoff run
-signoff/timer.toml`` in CI unless the entry says otherwise. A run kept outside CI is a make target,
-and its result is recorded in doc/runs.rst.
+benches, and each names the test or run that covers it. The benches that carry a row of
+the specification (timer, trim, tempco, line, hold, bias_start, bias_loop) run in CI through
+``signoff run signoff/timer.toml``. The block benches (bias_tc, ring_tc, ring_trim, ring_line,
+ring_start, restore, cosim, reset) carry no row, so signoff run leaves them out; they were run with
+``signoff sim`` at each corner, outside CI, and their results are recorded in doc/runs.rst, as is
+``make offset-run``.
 
 First review
 ------------
@@ -44,8 +47,8 @@ First review
      - risks function
      - Tracking lasts until the second rising clock edge after rst_n rises. Only rst_n restarts a
        stopped ring, which the datasheet states.
-     - cosim bench (tracking for both clock levels at release); reset bench at every corner (a 20 us
-       rst_n from power-up with the hold at 0 V)
+     - cosim bench (tracking for both clock levels at release); reset bench at slow and fast (a
+       20 us rst_n from power-up with the hold at 0 V), both outside CI
    * - D5
      - A 1.6 to 1 trim range lopsided about code 16 does not reach the fast corner when rhigh carries
        a third of the resistance.

@@ -123,7 +123,12 @@ restore thresholds rising / falling (V)        0.38/0.36  0.28/0.25  0.16/0.12
 =============================================  =========  =========  =========
 
 Runs: bias_loop, bias_start, bias_tc, ring_tc, ring_line, ring_trim, ring_start and restore at each
-corner. ring_trim is monotonic over all 32 codes at every corner.
+corner. ring_trim is monotonic over all 32 codes at every corner. Of these only bias_loop and
+bias_start carry rows, so only they run again in CI; the others are recorded here.
+
+The cosim bench (restorer and sequencer on a 1 ms triangle, at each corner) counted 4 ring periods
+per tick and 100 per refresh, and ended tracking on the second rising clock edge after reset for a
+release with the clock low and with it high.
 
 Mismatch
 --------
@@ -155,9 +160,10 @@ near the plan's 0.37 % per mV.
 Reset
 -----
 
-The reset bench (D4) releases a 20 us reset 20 us after power-up, with the hold at 0 V, for two
+The reset bench (D4), outside CI, releases a 20 us reset 20 us after power-up, with the hold at 0 V, for two
 starting phases of the ring. At slow, tracking lasted 7.46 and 7.55 ms, the hold reached 0.4557 V
-and the tick period then was 9.949 ms in both (reset at slow). The clock was high at release in both
+and the tick period then was 9.949 ms in both (reset at slow). At fast, tracking lasted 3.15 and
+3.35 ms, the hold reached 0.2661 V and the period was 9.859 ms (reset at fast). The clock was high at release in both
 runs, because the ring had not started yet; the tracking logic for a release with the clock low is
 shown by the cosim bench.
 
@@ -167,3 +173,12 @@ Planted fault
 tests/faults/bias_k_ratio.patch draws the second device of the beta multiplier at a third of its
 width, so K is 2. On a copy of the project, bias_loop at typical gave -4.0 dB against the limit of
 -6 dB. CI plants it through the [[fault]] entry of signoff/timer.toml.
+
+CI
+--
+
+``bash .ci/run`` on a clean clone of commit f2e265d, with an empty HOME, on 8 cores: 1709 s wall,
+66 tests passed, and ``signoff run signoff/timer.toml`` ended SIGNOFF OPEN with 11 of 20 spec items
+passed; the 9 failing items are the power row and the rows whose benches are not built, all on the
+pending list. The fault bias_k_ratio was caught. CI's own timer figures were -0.51 %, +0.65 % and
+-1.44 % at slow, typical and fast, and 8.11 nW at typical.
