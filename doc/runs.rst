@@ -67,13 +67,14 @@ period_27c, trim.error_pct               -0.04      (timer)    -1.90
 trim code, period at code 13 (ms)        9, 10.836  19, 9.037  31, 7.373
 line.change_pct, 1.08 to 1.32 V          0.005      0.21       0.28
 tempco.deviation_pct                     0.44       0.87       0.85
-hold.drift_pct across one hold           0.13       .          0.35
+hold.drift_pct across one hold           0.13       .          0.34
 =======================================  =========  =========  =========
 
 Runs: trim at slow and fast; timer at typical (the trim step of the timer bench prints the same code
 and centre period as the trim bench); line and tempco at each corner; hold at slow and fast. A dot
 is a run not made outside CI. tempco at typical gave 9.977, 10.065, 10.133 and 10.103 ms at 0, 27,
-50 and 70 C. line, tempco and hold at slow and fast, and hold at slow, were run on commit 1dbd566.
+50 and 70 C. line, tempco and hold at slow and fast were run on commit 1dbd566; hold at fast was run
+again after its solver options were set once, with abstol at 1e-16 (commit of this change).
 
 At fast the untrimmed period is 26 % short, more than the -21 % that the plan allowed for the R and C
 corners, so the production trim clamps at code 31 and leaves -1.9 %. The trim range has to be moved

@@ -24,7 +24,7 @@ xm1 vbias vbias vss vss sg13_hv_nmos w=128u l=12.5u ng=32
 * +120 ppm/K to tc(i) at typical
 xm2 pgate vbias source vss sg13_hv_nmos w=491.52u l=8u ng=48
 
-* 4.3 Mohm, rhigh 10 %
+* 4.3 Mohm, rhigh 0.39 Mohm of it (9 %)
 xrppd source tap vss rppd w=0.5u l=100u b=74
 xrhigh tap foot vss rhigh w=0.5u l=44u b=2
 

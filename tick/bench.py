@@ -81,7 +81,11 @@ def code_bits(code):
 
 # the default gmin of 1e-12 S would add picoamps to nodes that carry femtoamps, and with the default
 # abstol and chgtol the restorer's regeneration ends in "timestep too small"
-OPTIONS = "method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18 gmin=1e-16"
+def solver_options(abstol=1e-15):
+    return f"method=gear reltol=1e-4 abstol={abstol:g} chgtol=1e-18 gmin=1e-16"
+
+
+OPTIONS = solver_options()
 
 # the three ring nodes start equal and the ring would sit at its balance point; one node's capacitor
 # starts charged, behind the cap_cmim series resistor

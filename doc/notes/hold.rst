@@ -32,8 +32,8 @@ hold, and a positive drift is a longer period.
 =============================  ========
 Figure                         fast
 =============================  ========
-hold.drift_pct                 0.35
-first and last period (ms)     9.819, 9.854
+hold.drift_pct                 0.34
+first and last period (ms)     9.818, 9.852
 hold change over the hold (mV) -0.30
 switch channel (fA)            -4.04
 hold-side junction (fA)        2.97

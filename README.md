@@ -41,7 +41,7 @@ those of the specification.
 | tempco_mismatch, 10 draws at typical | 5 % | | at most 2.12 % | | tempco |
 | period_27c_mismatch, 10 draws at typical | 2 % | | -0.78 to +0.72 % | | trim |
 | line, 1.08 to 1.32 V | 3 % | 0.005 % | 0.21 % | 0.28 % | line |
-| hold_drift over one 250 ms hold | 2 % at fast | | | 0.35 % | hold |
+| hold_drift over one 250 ms hold | 2 % at fast | | | 0.34 % | hold |
 | power at 1.2 V | 8 nW at typical | | 8.11 nW, missed | | timer |
 | bias_start, 2 ms after enable | 1 % | 0.0004 % | 0.0003 % | 0.0001 % | bias_start |
 | bias_loop gain | -6 dB | -8.79 dB | -8.79 dB | -8.79 dB | bias_loop |
