@@ -36,7 +36,7 @@ def main():
 
     stop = bench.run_length(code, centre_period, 106, RELEASE)
     data = bench.run_timer(corner, "hold", code, corner.temp, corner.vdd, stop, release=RELEASE,
-                           options=bench.solver_options(abstol=1e-16), extra_lines=REPLICAS,
+                           abstol=1e-16, extra_lines=REPLICAS,
                            extra_saves=LEAKS + ("v(xtimer.xhold.hold)",))
     time = data["time"]
     refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, RELEASE)

@@ -10,10 +10,11 @@ from tick import bench, measure
 
 def main():
     corner = bench.corner_from_env()
-    code, _ = bench.production_trim(corner)
+    code, centre_period = bench.production_trim(corner)
+    longest = bench.trimmed_longest(code, centre_period)
     bench.emit("code", code)
-    low = bench.hold_period(corner, "line_low", code, corner.temp, 1.08)
-    high = bench.hold_period(corner, "line_high", code, corner.temp, 1.32)
+    low = bench.hold_period(corner, "line_low", code, corner.temp, 1.08, longest)
+    high = bench.hold_period(corner, "line_high", code, corner.temp, 1.32, longest)
     bench.emit("period_low_ms", low * 1e3)
     bench.emit("period_high_ms", high * 1e3)
     bench.emit("change_pct", abs(measure.error_pct(high, low)))

@@ -12,11 +12,12 @@ TEMPERATURES = (0.0, 27.0, 50.0, 70.0)
 
 def main():
     corner = bench.corner_from_env()
-    code, _ = bench.production_trim(corner)
+    code, centre_period = bench.production_trim(corner)
+    longest = bench.trimmed_longest(code, centre_period)
     bench.emit("code", code)
     periods = {}
     for temp in TEMPERATURES:
-        periods[temp] = bench.hold_period(corner, f"tempco_{temp:g}c", code, temp, corner.vdd)
+        periods[temp] = bench.hold_period(corner, f"tempco_{temp:g}c", code, temp, corner.vdd, longest)
         bench.emit(f"period_{temp:g}c_ms", periods[temp] * 1e3)
     deviation, where = measure.largest_deviation_pct(periods, periods[27.0])
     bench.emit("worst_temp_c", where)

@@ -11,7 +11,7 @@ from tick import bench, measure
 def main():
     corner = bench.corner_from_env()
     code, centre_period = bench.production_trim(corner)
-    period = bench.trim_period(corner, code)
+    period = bench.trim_period(corner, code, bench.trimmed_longest(code, centre_period))
     bench.emit("code", code)
     bench.emit("centre_period_ms", centre_period * 1e3)
     bench.emit("period_ms", period * 1e3)

@@ -50,6 +50,33 @@ def test_mean_period_needs_two_edges():
         measure.mean_period([1.0, 5.0], 2.0, 6.0)
 
 
+def test_settled_period_reads_the_last_whole_period():
+    # a start-up period of 7 ms, then 9 ms periods: the last one is the answer, not twice it
+    edges = [0.001, 0.004, 0.011, 0.020, 0.029, 0.038]
+    assert measure.settled_period(edges, 0.002, 0.05) == pytest.approx(9e-3)
+
+
+def test_settled_period_is_none_while_settling():
+    # 9.0 then 9.1 ms differ by 1.1 %; the same pair agrees within a looser tolerance
+    edges = [0.0, 0.009, 0.0181]
+    assert measure.settled_period(edges, -1.0, 0.05) is None
+    assert measure.settled_period(edges, -1.0, 2.0) == pytest.approx(9.1e-3)
+    # either order of a short and a long period is unsettled
+    assert measure.settled_period([0.0, 0.0091, 0.0181], -1.0, 0.05) is None
+
+
+def test_settled_period_uses_only_edges_after_release():
+    edges = [0.0, 0.001, 0.010, 0.019]
+    assert measure.settled_period(edges, 0.0005, 0.05) == pytest.approx(9e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_period(edges, 0.005, 0.05)
+
+
+def test_settled_period_refuses_edges_out_of_order():
+    with pytest.raises(measure.MeasureError):
+        measure.settled_period([0.0, 0.02, 0.01], -1.0, 0.05)
+
+
 def test_error_sign():
     assert measure.error_pct(10.2e-3, 10e-3) == pytest.approx(2.0)
     assert measure.error_pct(9.8e-3, 10e-3) == pytest.approx(-2.0)

@@ -19,7 +19,14 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 SUPPLIES = ("bias", "hold", "ring", "restore", "logic")
 RELEASE = 2e-3
-TRIM_STOP = 70e-3
+# the third whole tick period after reset is within 0.003 % of the settled one at typical and slow
+# (trim at typical and slow), about 20 ms after reset; a held period is read from the last two whole
+# tick periods after that
+SETTLE = 22e-3
+# the last two whole periods must agree this closely, or the run is made longer once
+SETTLED_PCT = 0.05
+# the longest tick period expected at the centre trim code: slow corner 10.8 ms with 20 % for mismatch
+CENTRE_PERIOD_MAX = 13e-3
 
 
 class BenchError(RuntimeError):
@@ -80,19 +87,26 @@ def code_bits(code):
 
 
 # the default gmin of 1e-12 S would add picoamps to nodes that carry femtoamps, and with the default
-# abstol and chgtol the restorer's regeneration ends in "timestep too small"
-def solver_options(abstol=1e-15):
-    return f"method=gear reltol=1e-4 abstol={abstol:g} chgtol=1e-18 gmin=1e-16"
+# abstol and chgtol the restorer's regeneration ends in "timestep too small". ngspice cuts trtol from 7
+# to 1 when a circuit holds XSPICE devices (here the sequencer and its bridges). xtrtol=2 with chgtol
+# at 1e-17 takes 1.27 times less CPU over the first 150 ms of the timer run at typical, and the tick
+# period there moved by 0.004 % against trtol 1 with chgtol 1e-18. A tmax of 50 us moved the period
+# by 0.18 %, so tmax stays 10 us. Looser settings (trtol 7, or trtol 3 with reltol 2e-4) end in
+# "timestep too small" at the restorer's first trip (on a copy with the sequencer and bridges replaced
+# by fixed logic levels, ngspice named the supply node), so a run that ends so is repeated once with
+# the careful settings, and the bench prints that it was.
+def solver_options(abstol=1e-15, careful=False):
+    if careful:
+        return f"method=gear reltol=1e-4 abstol={abstol:g} chgtol=1e-18 gmin=1e-16"
+    return f"method=gear reltol=1e-4 abstol={abstol:g} chgtol=1e-17 gmin=1e-16 xtrtol=2"
 
-
-OPTIONS = solver_options()
 
 # the three ring nodes start equal and the ring would sit at its balance point; one node's capacitor
 # starts charged, behind the cap_cmim series resistor
 RING_KICK = ".ic v(xtimer.xring.xc1.1)=0.3"
 
 
-def timer_deck(corner, name, code, temp, vdd, stop, extra_saves=(), options=OPTIONS, extra_lines=(),
+def timer_deck(corner, name, code, temp, vdd, stop, options, extra_saves=(), extra_lines=(),
                release=RELEASE, kick=RING_KICK):
     """Deck text for the whole timer from power-up and reset to stop seconds."""
     bits = code_bits(code)
@@ -165,6 +179,21 @@ def link_sequencer(folder):
         link.symlink_to(built)
 
 
+class TimestepTooSmall(BenchError):
+    pass
+
+
+def log_failures(log_text):
+    """The lines of an ngspice log that void a run, and whether one of them is "timestep too small"."""
+    bad = []
+    for line in log_text.splitlines():
+        lowered = line.lower()
+        if (("error" in lowered and "errors" not in lowered) or "unable to open" in lowered
+                or "mismatched xspice/co-simulator" in lowered or "timestep too small" in lowered):
+            bad.append(line.strip())
+    return bad, any("timestep too small" in line.lower() for line in bad)
+
+
 def run_deck(corner, name, text):
     """Runs one deck with ngspice in the bench's folder; any error fails the bench."""
     link_sequencer(corner.folder)
@@ -173,18 +202,27 @@ def run_deck(corner, name, text):
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=corner.folder,
                             stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    log_text = log.read_text(errors="replace") if log.is_file() else ""
-    bad = [line for line in log_text.splitlines()
-           if ("error" in line.lower() and "errors" not in line.lower()) or "unable to open" in line.lower()
-           or "mismatched xspice/co-simulator" in line.lower()]
+    if not log.is_file():
+        raise BenchError(f"ngspice wrote no log for {deck.name} (exit {result.returncode})")
+    bad, too_small = log_failures(log.read_text(errors="replace"))
     if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode}): {' | '.join(bad[:3])}")
+        kind = TimestepTooSmall if too_small else BenchError
+        raise kind(f"ngspice failed on {deck.name} (exit {result.returncode}): {' | '.join(bad[:3])}")
     return corner.folder / f"{name}.txt"
 
 
-def run_timer(corner, name, code, temp, vdd, stop, **deck_options):
-    text, vectors = timer_deck(corner, name, code, temp, vdd, stop, **deck_options)
-    data = run_deck(corner, name, text)
+def run_timer(corner, name, code, temp, vdd, stop, abstol=1e-15, **deck_options):
+    """One whole-timer run; a run that ends in "timestep too small" is repeated once with the careful
+    solver settings, and the bench prints retried_NAME = 1."""
+    try:
+        text, vectors = timer_deck(corner, name, code, temp, vdd, stop, options=solver_options(abstol),
+                                   **deck_options)
+        data = run_deck(corner, name, text)
+    except TimestepTooSmall:
+        emit(f"retried_{name}", 1)
+        text, vectors = timer_deck(corner, name, code, temp, vdd, stop,
+                                   options=solver_options(abstol, careful=True), **deck_options)
+        data = run_deck(corner, name, text)
     return measure.read_wrdata(data, vectors)
 
 
@@ -192,19 +230,35 @@ def tick_rises(data, vdd):
     return measure.crossings(data["time"], data["v(tick)"], vdd / 2, "rise")
 
 
-def hold_period(corner, name, code, temp, vdd):
-    """The last whole tick period before the run ends, from the bias held after reset."""
-    data = run_timer(corner, name, code, temp, vdd, TRIM_STOP)
-    rises = tick_rises(data, vdd)
-    after = rises[rises > RELEASE]
-    if after.size < 3:
-        raise BenchError(f"only {after.size} tick edges after reset in {name}")
-    return float(after[-1] - after[-2])
+def hold_period(corner, name, code, temp, vdd, longest):
+    """The last whole tick period before the run ends, from the bias held after reset.
+
+    The run lasts until the ring has settled and two whole periods of at most `longest` seconds have
+    passed. If those two disagree by more than SETTLED_PCT, the run is repeated with twice as many
+    periods after settling, and fails if they still disagree.
+    """
+    for attempt, periods in enumerate((2.2, 4.4)):
+        stop = RELEASE + SETTLE + periods * longest
+        label = name if attempt == 0 else f"{name}_longer"
+        data = run_timer(corner, label, code, temp, vdd, stop)
+        try:
+            period = measure.settled_period(tick_rises(data, vdd), RELEASE, SETTLED_PCT)
+        except measure.MeasureError as error:
+            raise BenchError(f"{label}: {error}") from error
+        if period is not None:
+            return period
+    raise BenchError(f"{name}: the last two tick periods still differ by more than {SETTLED_PCT} % "
+                     f"at {stop:g} s")
 
 
-def trim_period(corner, code):
+def trim_period(corner, code, longest=CENTRE_PERIOD_MAX):
     """One tick period at 27 C and 1.2 V, as the production test measures it."""
-    return hold_period(corner, f"trim_code{code}", code, TRIM_TEMP, TRIM_VDD)
+    return hold_period(corner, f"trim_code{code}", code, TRIM_TEMP, TRIM_VDD, longest)
+
+
+def trimmed_longest(code, centre_period):
+    """Longest tick period to allow for at the trimmed code: 5 % for temperature and supply."""
+    return trim.tick_period(code, centre_period) * 1.05
 
 
 def production_trim(corner):
@@ -221,9 +275,9 @@ def production_trim(corner):
 
 
 def run_length(code, centre_period, ring_periods, release=RELEASE):
-    """Run length after reset for this many ring periods at the trimmed code, with room for the
+    """Run length after reset for this many ring periods at the trimmed code, with 5 % of room for the
     corner's temperature and supply."""
-    return release + ring_periods * trim.tick_period(code, centre_period) / 4 * 1.15
+    return release + ring_periods * trim.tick_period(code, centre_period) / 4 * 1.05
 
 
 def emit(name, value):

@@ -67,6 +67,21 @@ def mean_period(edges, start, stop):
     return (inside[-1] - inside[0]) / (inside.size - 1)
 
 
+def settled_period(edges, after, tolerance_pct):
+    """The last whole period of the edges after `after`, once the one before it agrees within
+    tolerance_pct; None while the two still differ by more (the run was too short to settle)."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > after]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} edges after {after:g} s; two whole periods need three")
+    last, before = edges[-1] - edges[-2], edges[-2] - edges[-3]
+    if not (last > 0 and before > 0):
+        raise MeasureError("edges are not in time order")
+    if abs(100.0 * (last / before - 1.0)) > tolerance_pct:
+        return None
+    return float(last)
+
+
 def window_average(time, value, start, stop):
     """Time average of value from start to stop by the trapezoid rule."""
     time = np.asarray(time, dtype=float)
