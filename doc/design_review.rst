@@ -7,7 +7,7 @@ benches, and each names the test or run that covers it. The benches that carry a
 the specification (timer, trim, tempco, line, hold, bias_start, bias_loop) run in CI through
 ``signoff run signoff/timer.toml``. The block benches (bias_tc, ring_tc, ring_trim, ring_line,
 ring_start, restore, cosim, reset) carry no row, so signoff run leaves them out; they were run with
-``signoff sim`` at each corner, outside CI, and their results are recorded in doc/runs.rst, as is
+``signoff sim`` at each corner, outside CI, and their results are recorded in Recorded runs, as is
 ``make offset-run``.
 
 First review
@@ -69,7 +69,7 @@ First review
      - Few ratio stages, the hv readout pair at one unit of the 32-unit output device, common
        centroid intended.
      - tempco_mismatch (10 draws); ``make offset-run`` puts 3 mV on the readout pair, outside CI,
-       recorded in doc/runs.rst
+       recorded in Recorded runs
    * - D8
      - adc_bridge defaults pass x on a slow crossing and count each edge twice, and a 1.0 V
        dac_bridge high leaves a buf_1 drawing current.

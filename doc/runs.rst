@@ -4,11 +4,13 @@ Recorded runs
 Every figure here comes from the schematic (transistors with the kit's junction areas and the
 estimated wire loads in each block) and names the run that made it. ``signoff sim signoff/timer.toml
 BENCH --corner C --samples 0`` is written as BENCH at C. The corners are typical (tt, 1.2 V, 27 C),
-slow (ss, 1.08 V, 0 C, R and C wcs) and fast (ff, 1.32 V, 70 C, R and C bcs). The runs at typical,
-the block benches and the hold bench were made on commit 1dbd566, whose circuits are those of this
-release. The timer, trim and reset runs at slow and fast, and line and tempco at typical, were made
-on commit 8e93113, before the start-up injector of tick_bias was lengthened; that change moves only
-the charge drawn at each refresh.
+slow (ss, 1.08 V, 0 C, R and C wcs) and fast (ff, 1.32 V, 70 C, R and C bcs). The rows that
+CI judges (timer, trim, tempco, line, hold, bias_start and bias_loop, with the mismatch draws) are
+quoted from the CI run of commit db1aac7 (section CI below), whose circuits are those of this
+release; its benches set xtrtol=2 and chgtol = 1e-17 and stop a held-period run once it has
+settled. The block benches were made on commit 1dbd566 with the same circuits. The reset runs were
+made on commit 8e93113, before the start-up injector of tick_bias was lengthened; that change moves
+only the charge drawn at each refresh.
 
 Whole timer
 -----------
@@ -20,16 +22,16 @@ refreshes, and takes the mean tick period between them.
 timer                             slow       typical    fast
 ================================  =========  =========  =========
 trim code                         9          19         31 (clamped)
-tick period (ms)                  9.949      10.065     9.855
-tick_error_pct                    -0.51      +0.65      -1.45
+tick period (ms)                  9.949      10.065     9.857
+tick_error_pct                    -0.51      +0.65      -1.43
 ring periods per tick             4          4          4
 ring periods per refresh          100        100        100
-CPU time of the bench (s)         649        728        691
-power_nw                          7.11       8.11       33.9
+wall time in CI (s)               890        942        885
+power_nw                          6.94       8.11       33.3
 ================================  =========  =========  =========
 
 Power at typical, averaged over the interval from the first sequenced refresh to the second, the
-refresh included (timer at typical, after the injector change):
+refresh included (timer at typical in CI):
 
 ==============================================  ========  ========
 Item                                            nW        budget
@@ -49,13 +51,17 @@ rst_n term on enable and sample, which the co-simulation needs because Icarus st
 edge, costs 0.14 nW, and the nand4 that stands for the clock pins adds 0.09 nW that the Liberty sum
 already holds.
 
-The timer bench took 728 s of CPU at typical, 649 s at slow and 691 s at fast, against the plan's
-10 minutes. Most time points fall on the restorer's sub-nanosecond latch edges.
+In CI, with eight runs sharing eight cores, the timer bench took 885 to 942 s at each corner,
+against the plan's 10 minutes on one thread. Run alone on an idle machine, the timer bench at
+typical took 960 s of CPU (timer at typical, commit db1aac7), so it still misses that budget. Each
+ring period takes over 1000 time points, nearly all of them at the restorer's trip, its
+sub-nanosecond clock edges and the supply's answer to them through 10 kohm; between those edges the
+10 us step limit sets the step.
 
 The sequencer leakage is the Liberty sum of the synthesized netlist (typical 1.2 V Liberty, 8
 sg13g2_dfrbpq_1 and 12 gates), printed by ``make -C rtl leakage``. The power row is judged at
 typical only. At fast the interface buffers and the clock-load cell in tick_logic leak 21.8 nW and
-the restorer 3.4 nW, so the whole timer draws 33.9 nW there (timer at fast).
+the restorer 3.4 nW, so the whole timer draws 33.3 nW there (timer at fast in CI).
 
 Period, temperature, supply and hold
 ------------------------------------
@@ -63,26 +69,24 @@ Period, temperature, supply and hold
 =======================================  =========  =========  =========
 Figure                                   slow       typical    fast
 =======================================  =========  =========  =========
-period_27c, trim.error_pct               -0.04      (timer)    -1.90
-trim code, period at code 13 (ms)        9, 10.836  19, 9.037  31, 7.373
-line.change_pct, 1.08 to 1.32 V          0.005      0.21       0.28
-tempco.deviation_pct                     0.44       0.87       0.85
-hold.drift_pct across one hold           0.13       .          0.34
+period_27c, trim.error_pct               -0.05      +0.68      -1.84
+trim code, period at code 13 (ms)        9, 10.836  19, 9.037  31, 7.379
+line.change_pct, 1.08 to 1.32 V          0.005      0.24       0.29
+tempco.deviation_pct                     0.43       0.90       0.84
+hold.drift_pct across one hold           0.13       .          0.35
 =======================================  =========  =========  =========
 
-Runs: trim at slow and fast; timer at typical (the trim step of the timer bench prints the same code
-and centre period as the trim bench); line and tempco at each corner; hold at slow and fast. A dot
-is a run not made outside CI. tempco at typical gave 9.977, 10.065, 10.133 and 10.103 ms at 0, 27,
-50 and 70 C. line, tempco and hold at slow and fast were run on commit 1dbd566; hold at fast was run
-again after its solver options were set once, with abstol at 1e-16 (commit of this change).
+Runs: trim, line and tempco at each corner and hold at fast, all in the CI run of commit db1aac7;
+hold at slow, which no row asks for, on commit 1dbd566 (a dot is a run not made). tempco at typical
+gave 9.977, 10.068, 10.133 and 10.104 ms at 0, 27, 50 and 70 C.
 
 At fast the untrimmed period is 26 % short, more than the -21 % that the plan allowed for the R and C
-corners, so the production trim clamps at code 31 and leaves -1.9 %. The trim range has to be moved
+corners, so the production trim clamps at code 31 and leaves -1.8 %. The trim range has to be moved
 up, or its step made finer at the top, before the mismatch rows at fast can pass.
 
 Held-node leakage at fast, from the replicas in the hold bench (positive discharges the hold): switch
 channel -4.04 fA, hold-side junction +2.97 fA, readout gate -0.10 fA, in all -1.17 fA. The hold moved
--0.30 mV over the hold. The kit's cap_cmim model has no leakage element, so the capacitor's own
+-0.31 mV over the hold (hold at fast in CI). The kit's cap_cmim model has no leakage element, so the capacitor's own
 leakage is not simulated.
 
 Temperature coefficients and the resistor mix
@@ -134,8 +138,8 @@ release with the clock low and with it high.
 Mismatch
 --------
 
-Ten fixed-seed draws at typical (``signoff sim signoff/timer.toml BENCH --corner typical --samples
-10``):
+Ten fixed-seed draws at typical, trim and tempco in the CI run of commit db1aac7 and bias_start on
+commit 1dbd566 (``signoff sim signoff/timer.toml BENCH --corner typical --samples 10``):
 
 ===========================  ==================================================
 Bench                        Result over the ten draws
@@ -144,7 +148,7 @@ trim                         error_pct -0.78 to +0.72 %, codes 13 to 25, period
                              at code 13 8.11 to 9.92 ms (sigma 0.60 ms)
 bias_start                   error_pct at most 0.0005 %, readout 0.316 to
                              0.367 nA (sigma 5 %)
-tempco                       deviation_pct 0.36 to 2.12 %, worst at 0 C or 70 C
+tempco                       deviation_pct 0.37 to 2.11 %, worst at 0 C or 70 C
                              by draw, codes 13 to 25
 ===========================  ==================================================
 
@@ -178,8 +182,13 @@ width, so K is 2. On a copy of the project, bias_loop at typical gave -4.0 dB ag
 CI
 --
 
-``bash .ci/run`` on a clean clone of commit f2e265d, with an empty HOME, on 8 cores: 1709 s wall,
-66 tests passed, and ``signoff run signoff/timer.toml`` ended SIGNOFF OPEN with 11 of 20 spec items
-passed; the 9 failing items are the power row and the rows whose benches are not built, all on the
-pending list. The fault bias_k_ratio was caught. CI's own timer figures were -0.51 %, +0.65 % and
--1.44 % at slow, typical and fast, and 8.11 nW at typical.
+``bash .ci/run`` on a clean clone of commit db1aac7, with an empty HOME and a copy of shared beside
+it, on 8 cores: 2029 s wall, 74 tests passed, and ``signoff run signoff/timer.toml`` ended SIGNOFF
+OPEN with 11 of 20 spec items passed; the 9 failing items are the power row and the rows whose
+benches are not built, all on the pending list. The fault bias_k_ratio was caught (bias_loop -3.96
+to -4.05 dB). No run ended in "timestep too small", so none was repeated with the careful settings.
+Wall time of each bench run, with eight runs sharing the cores: timer 885 to 942 s, tempco 341 to
+409 s, line 264 to 446 s, hold 731 s, trim 148 to 305 s.
+
+An earlier CI run of commit f2e265d, on another day, took 1709 s. The same benches on another host (commit
+5a99b44) ran past their time-outs, which Whole timer, Failures met (doc/notes/) records with the change that followed.

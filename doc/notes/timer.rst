@@ -18,8 +18,9 @@ Ring at its balance point
 
 Solver tolerances
   With ngspice's default abstol and chgtol the transient stopped with "timestep too small" at the
-  restorer's latch edges. Every whole-timer deck now sets abstol = 1e-15, chgtol = 1e-18 and gmin =
-  1e-16, and the hold bench abstol = 1e-16.
+  restorer's latch edges. Every whole-timer deck now sets abstol = 1e-15 and gmin = 1e-16 (the hold
+  bench abstol = 1e-16), with chgtol = 1e-17 and xtrtol=2, or chgtol = 1e-18 and trtol 1 when a run
+  is repeated (below).
 
 Tick load buffer on the wrong pins
   sg13g2_buf_1 has its output first. The first timer bench connected the load buffer's output to
@@ -42,3 +43,21 @@ Sequencer path lowercased
   failing. The harness links the compiled sequencer into each run folder under a lowercase name,
   gives it by a relative path, and fails a run whose log reports an unopened file or mismatched
   co-simulator ports.
+
+Benches past their time-outs on a slower host
+  One CI run of commit 5a99b44 on another host ended SIGNOFF FAIL after 5185 s: the timer bench at
+  typical had not finished after 30 minutes and the tempco runs after 20, about three times the CPU
+  they took here. ngspice had cut trtol to 1 because the circuit holds XSPICE devices, and every held
+  period ran for 70 ms whatever the corner. The benches now set xtrtol=2 and chgtol = 1e-17, end a
+  held-period run two whole periods after the ring settles (and lengthen it once if those two
+  periods still differ by more than 0.05 %), size the timer run with 5 % of room in place of 15 %,
+  and signoff/timer.toml sets patience = 3.
+
+Looser solver settings fail at the restorer's first trip
+  With trtol 7, or trtol 3 with reltol 2e-4, every corner stopped with "timestep too small" at the
+  restorer's first trip after reset, 2.5 ms at fast and 4.1 ms at typical. It stopped there also on
+  a copy with the sequencer and bridges replaced by fixed logic levels, where ngspice named the
+  supply node; the last steps before it were 0.25 to 6 us long while the latch was already moving.
+  xtrtol=2 passed the first trip at every corner (runs of 6 to 15 ms), the first 150 ms of the timer
+  run at typical, and every run of the CI run of commit db1aac7. A run that still stops so is
+  repeated once with trtol 1 and chgtol 1e-18, which the bench prints as retried_NAME = 1.

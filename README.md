@@ -29,19 +29,19 @@ the refresh. A five-bit capacitor trim, set once at 27 C, takes out the process 
 
 ## Results
 
-Schematic figures from the recorded runs in doc/runs.rst, each made by `signoff sim
-signoff/timer.toml BENCH --corner C` (with `--samples 10` for the mismatch rows); the row names are
-those of the specification.
+Schematic figures from the CI run of commit db1aac7 (`signoff run signoff/timer.toml`, ten
+fixed-seed draws for the mismatch rows), recorded with the block runs in Recorded runs (doc/); the row names
+are those of the specification.
 
 | Row | Limit | slow | typical | fast | Bench |
 |---|---|---|---|---|---|
-| function_typical, function: tick period between two sequenced refreshes | 2 % at typical, 10 % | -0.51 % | +0.65 % | -1.45 % | timer |
-| period_27c after the production trim | 2 % | -0.04 % (code 9) | +0.65 % (code 19) | -1.90 % (code 31, clamped) | trim, timer |
-| tempco, 0 to 70 C | 5 % | 0.44 % | 0.87 % | 0.85 % | tempco |
-| tempco_mismatch, 10 draws at typical | 5 % | | at most 2.12 % | | tempco |
+| function_typical, function: tick period between two sequenced refreshes | 2 % at typical, 10 % | -0.51 % | +0.65 % | -1.43 % | timer |
+| period_27c after the production trim | 2 % | -0.05 % (code 9) | +0.68 % (code 19) | -1.84 % (code 31, clamped) | trim |
+| tempco, 0 to 70 C | 5 % | 0.43 % | 0.90 % | 0.84 % | tempco |
+| tempco_mismatch, 10 draws at typical | 5 % | | at most 2.11 % | | tempco |
 | period_27c_mismatch, 10 draws at typical | 2 % | | -0.78 to +0.72 % | | trim |
-| line, 1.08 to 1.32 V | 3 % | 0.005 % | 0.21 % | 0.28 % | line |
-| hold_drift over one 250 ms hold | 2 % at fast | | | 0.34 % | hold |
+| line, 1.08 to 1.32 V | 3 % | 0.005 % | 0.24 % | 0.29 % | line |
+| hold_drift over one 250 ms hold | 2 % at fast | | | 0.35 % | hold |
 | power at 1.2 V | 8 nW at typical | | 8.11 nW, missed | | timer |
 | bias_start, 2 ms after enable | 1 % | 0.0004 % | 0.0003 % | 0.0001 % | bias_start |
 | bias_loop gain | -6 dB | -8.79 dB | -8.79 dB | -8.79 dB | bias_loop |
@@ -79,10 +79,10 @@ Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and the `signoff` comma
 `signoff run signoff/timer.toml` judges every row of the specification at every corner. `signoff` is
 a tool that this project needs and does not contain. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. CI (`bash .ci/run`) builds everything, runs `make test` and
-`signoff run signoff/timer.toml`, and prints signoff/pending. On 8 cores a whole CI run took 1709 s
-(commit f2e265d) and ended SIGNOFF OPEN: every failing item was on the pending list, and the
+`signoff run signoff/timer.toml`, and prints signoff/pending. On 8 cores a whole CI run took 2029 s
+(commit db1aac7) and ended SIGNOFF OPEN: every failing item was on the pending list, and the
 planted fault was caught. signoff run runs only the benches that carry a row, so the block benches
-are recorded runs of `signoff sim` in doc/runs.rst.
+are recorded runs of `signoff sim` in Recorded runs (doc/).
 
 ## Repository
 
