@@ -3,7 +3,8 @@ yosys -import
 set liberty $::env(LIBERTY)
 set netlist $::env(NETLIST)
 
-read_slang [file join [file dirname [info script]] tick_sequencer.sv]
+# SYNTHESIS leaves out the simulation-only reset at time zero
+read_slang -D SYNTHESIS [file join [file dirname [info script]] tick_sequencer.sv]
 hierarchy -check -top tick_sequencer
 synth -top tick_sequencer -flatten
 read_liberty -lib $liberty

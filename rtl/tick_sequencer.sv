@@ -27,7 +27,6 @@ module tick_sequencer (
     // 11001 10010 00100 01000 10001 00011 00111 01111 11110 11100 11000 10000.
     // The seven unused states lead into this cycle. The count moves on the 11 to 01 step of the
     // divider, two ring periods away from the refresh at 00, so the refresh decode cannot glitch.
-    // The falling tick also clears the count in simulation when rst_n is low from time zero.
     assign quiet    = count[3:0] == 4'b0000;
     assign feedback = !(count[1] || count[3] || quiet) ^ !((count[1] && count[3]) || count[4]);
 
@@ -40,10 +39,24 @@ module tick_sequencer (
         if (!rst_n) settled <= 1'b0;
         else        settled <= settled || phase[1];
 
-    // rst_n also acts on the outputs directly, so that they are high from time zero in a
-    // simulation that starts in reset and has seen no rst_n edge
+`ifndef SYNTHESIS
+    // The flip-flops' reset is level-sensitive (sg13g2_dfrbpq_1), but d_cosim starts the Icarus
+    // inputs at 0, so a simulation that starts in reset sees no falling rst_n edge. The reset state
+    // is applied at time zero when rst_n is not high then; a run that starts with rst_n high keeps
+    // the unknown state, as the hardware would.
+    initial begin
+        #0;
+        if (rst_n !== 1'b1) begin
+            phase   = 2'b00;
+            count   = 5'd0;
+            settled = 1'b0;
+        end
+    end
+`endif
+
+    // enable and sample are high while tracking after reset, and in the refresh period
     assign refresh = phase == 2'b00 && count == 5'd0;
-    assign enable  = !rst_n || !settled || refresh;
-    assign sample  = !rst_n || !settled || (refresh && !clock);
+    assign enable  = !settled || refresh;
+    assign sample  = !settled || (refresh && !clock);
 
 endmodule

@@ -11,7 +11,7 @@ zero from rst_n, and no set flip-flop is used.
 Port       Direction  Function
 =========  =========  ======================================================================
 clock      input      restored ring clock, counted on its rising edge
-rst_n      input      asynchronous, low forces enable and sample high and clears the counters
+rst_n      input      asynchronous, low clears the counters and settled, so enable and sample go high
 enable     output     high for the refresh period, and while tracking
 sample     output     high in the second half of the refresh period, and while tracking
 tick       output     upper bit of the divider, four ring periods, 50 % duty
@@ -40,7 +40,6 @@ Cell              Count  Leakage (nW)
 ================  =====  ==============
 sg13g2_dfrbpq_1   8      0.5105 each
 sg13g2_a21o_1     1      0.1583
-sg13g2_and2_1     1      0.1376
 sg13g2_nand2b_1   1      0.1286
 sg13g2_o21ai_1    2      0.1266 each
 sg13g2_nor4_1     1      0.0998
@@ -49,7 +48,7 @@ sg13g2_nand3_1    1      0.0872
 sg13g2_nor2_1     1      0.0829
 sg13g2_nand2_1    2      0.0812 each
 sg13g2_inv_1      2      0.0630 each
-total             21     5.42
+total             20     5.28
 ================  =====  ==============
 
 The co-simulation, ``signoff sim signoff/timer.toml cosim --corner C --samples 0``, runs tick_restore and
@@ -80,9 +79,12 @@ Counters unknown in the co-simulation
   d_cosim starts the Icarus inputs at 0, so rst_n low from time zero gives no falling edge and
   flip-flops clocked by tick were never cleared. enable was unknown and the dac_bridge drove it to
   0 V, which would keep the bias and the ring off. The count now steps on the falling tick, whose
-  first edge from unknown to 0 clears it in reset, settled is clocked by clock, and rst_n also acts
-  on enable and sample directly. The hardware does not need the last term. The three changes cost
-  0.33 nW, which puts the sequencer at 5.42 nW against its 4.8 nW budget.
+  first edge from unknown to 0 clears it in reset, settled is clocked by clock, and rst_n also acted
+  on enable and sample directly. The hardware does not need the last term, which cost an and2_1
+  (0.14 nW) and put the sequencer at 5.42 nW. It is replaced by a simulation-only initial block,
+  left out of synthesis by SYNTHESIS, that applies the reset state at time zero when rst_n is not
+  high then, as the level-sensitive reset of the flip-flops does. The sequencer leaks 5.28 nW
+  against its 4.8 nW budget.
 
 The compiled sequencer in library cells
   signoff replaces $ROOT in a deck and in the files it includes, and links the vvp file into the run
