@@ -11,7 +11,7 @@ import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
-from tick import measure, trim
+from tick import measure, runcache, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_PERIOD = 10e-3
@@ -230,13 +230,40 @@ def tick_rises(data, vdd):
     return measure.crossings(data["time"], data["v(tick)"], vdd / 2, "rise")
 
 
+CACHE = ROOT / "build/cache/held_period"
+
+
+def run_files():
+    """Files that a run reads besides those its deck includes: the compiled sequencer and the
+    ngspice start-up file that signoff writes (it loads the kit's compiled models)."""
+    files = [ROOT / "build/rtl/tick_sequencer.vvp"]
+    init = os.environ.get("SPICE_USERINIT_DIR")
+    if init and (Path(init) / ".spiceinit").is_file():
+        files.append(Path(init) / ".spiceinit")
+    return files
+
+
 def hold_period(corner, name, code, temp, vdd, longest):
     """The last whole tick period before the run ends, from the bias held after reset.
 
     The run lasts until the ring has settled and two whole periods of at most `longest` seconds have
     passed. If those two disagree by more than SETTLED_PCT, the run is repeated with twice as many
-    periods after settling, and fails if they still disagree.
+    periods after settling, and fails if they still disagree. A period that another bench of this
+    run has simulated from the same deck and files is read back, and the bench prints
+    cached_NAME = 1.
     """
+    first_stop = RELEASE + SETTLE + 2.2 * longest
+    text, _ = timer_deck(corner, "held", code, temp, vdd, first_stop, options=solver_options())
+    key = runcache.deck_key(text, run_files())
+    with runcache.entry(CACHE, key) as record:
+        if record["value"] is not None:
+            emit(f"cached_{name}", 1)
+            return record["value"]
+        record["value"] = simulate_hold_period(corner, name, code, temp, vdd, longest)
+        return record["value"]
+
+
+def simulate_hold_period(corner, name, code, temp, vdd, longest):
     for attempt, periods in enumerate((2.2, 4.4)):
         stop = RELEASE + SETTLE + periods * longest
         label = name if attempt == 0 else f"{name}_longer"
