@@ -6,11 +6,10 @@ estimated wire loads in each block) and names the run that made it. ``signoff si
 BENCH --corner C --samples 0`` is written as BENCH at C. The corners are typical (tt, 1.2 V, 27 C),
 slow (ss, 1.08 V, 0 C, R and C wcs) and fast (ff, 1.32 V, 70 C, R and C bcs). The rows that
 CI judges (timer, trim, tempco, line, hold, bias_start and bias_loop, with the mismatch draws) are
-quoted from the CI run of commit db1aac7 (section CI below), whose circuits are those of this
+quoted from the CI run of commit b5516a3 (section CI below), whose circuits are those of this
 release; its benches set xtrtol=2 and chgtol = 1e-17 and stop a held-period run once it has
-settled. The block benches were made on commit 1dbd566 with the same circuits. The reset runs were
-made on commit 8e93113, before the start-up injector of tick_bias was lengthened; that change moves
-only the charge drawn at each refresh.
+settled. The block benches were made on commit 1dbd566 with the same analog circuits, and the
+cosim and reset runs on commit b5516a3.
 
 Whole timer
 -----------
@@ -26,8 +25,8 @@ tick period (ms)                  9.949      10.065     9.857
 tick_error_pct                    -0.51      +0.65      -1.43
 ring periods per tick             4          4          4
 ring periods per refresh          100        100        100
-wall time in CI (s)               890        942        885
-power_nw                          6.94       8.11       33.3
+wall time in CI (s)               1006       1088       1027
+power_nw                          6.80       7.98       33.1
 ================================  =========  =========  =========
 
 Power at typical, averaged over the interval from the first sequenced refresh to the second, the
@@ -41,18 +40,21 @@ tick_hold                                       0.004     0.1
 tick_ring with its mirrors and clamp            1.53      1.5
 tick_restore                                    0.32      0.3
 tick_logic: three buf_1 and the clock load      0.53      0.35
-sequencer leakage, Liberty sum                  5.42      4.8
-total, power_nw                                 8.11      8.0
+sequencer leakage, Liberty sum                  5.28      4.8
+total, power_nw                                 7.98      8.0
 ==============================================  ========  ========
 
-The power row is missed by 0.11 nW. Before the injector change the bias block took 0.70 nW and the
-total was 8.49 nW (timer at typical on commit 8e93113). The sequencer is the largest term: its
-rst_n term on enable and sample, which the co-simulation needs because Icarus starts with no reset
-edge, costs 0.14 nW, and the nand4 that stands for the clock pins adds 0.09 nW that the Liberty sum
-already holds.
+The power row is met with 0.02 nW to spare, after two recorded attempts. Before the start-up
+injector of tick_bias was lengthened the bias block took 0.70 nW and the total was 8.49 nW (timer
+at typical on commit 8e93113); after it, 8.11 nW (CI run of commit db1aac7). The sequencer then
+dropped its rst_n term on enable and sample, an and2_1 of 0.14 nW that only the co-simulation
+needed, for a simulation-only reset state at time zero, which gave 7.98 nW (CI run of commit
+b5516a3). The sequencer and tick_logic stay over their shares. The nand4 that stands for the clock
+pins adds 0.09 nW of leakage that the Liberty sum already holds, so the total is high by that
+much.
 
-In CI, with eight runs sharing eight cores, the timer bench took 885 to 942 s at each corner,
-against the plan's 10 minutes on one thread. Run alone on an idle machine, the timer bench at
+In CI, with eight runs sharing eight cores, the timer bench took 1006 to 1088 s at each corner
+(885 to 942 s in the CI run of commit db1aac7), against the plan's 10 minutes on one thread. Run alone on an idle machine, the timer bench at
 typical took 960 s of CPU (timer at typical, commit db1aac7), so it still misses that budget. Each
 ring period takes over 1000 time points, nearly all of them at the restorer's trip, its
 sub-nanosecond clock edges and the supply's answer to them through 10 kohm; between those edges the
@@ -61,7 +63,7 @@ sub-nanosecond clock edges and the supply's answer to them through 10 kohm; betw
 The sequencer leakage is the Liberty sum of the synthesized netlist (typical 1.2 V Liberty, 8
 sg13g2_dfrbpq_1 and 12 gates), printed by ``make -C rtl leakage``. The power row is judged at
 typical only. At fast the interface buffers and the clock-load cell in tick_logic leak 21.8 nW and
-the restorer 3.4 nW, so the whole timer draws 33.3 nW there (timer at fast in CI).
+the restorer 3.4 nW, so the whole timer draws 33.1 nW there (timer at fast in CI).
 
 Period, temperature, supply and hold
 ------------------------------------
@@ -76,7 +78,7 @@ tempco.deviation_pct                     0.43       0.90       0.84
 hold.drift_pct across one hold           0.13       .          0.35
 =======================================  =========  =========  =========
 
-Runs: trim, line and tempco at each corner and hold at fast, all in the CI run of commit db1aac7;
+Runs: trim, line and tempco at each corner and hold at fast, all in the CI run of commit b5516a3;
 hold at slow, which no row asks for, on commit 1dbd566 (a dot is a run not made). tempco at typical
 gave 9.977, 10.068, 10.133 and 10.104 ms at 0, 27, 50 and 70 C.
 
@@ -138,7 +140,7 @@ release with the clock low and with it high.
 Mismatch
 --------
 
-Ten fixed-seed draws at typical, trim and tempco in the CI run of commit db1aac7 and bias_start on
+Ten fixed-seed draws at typical, trim and tempco in the CI run of commit b5516a3 and bias_start on
 commit 1dbd566 (``signoff sim signoff/timer.toml BENCH --corner typical --samples 10``):
 
 ===========================  ==================================================
@@ -165,12 +167,14 @@ near the plan's 0.37 % per mV.
 Reset
 -----
 
-The reset bench (D4), outside CI, releases a 20 us reset 20 us after power-up, with the hold at 0 V, for two
-starting phases of the ring. At slow, tracking lasted 7.46 and 7.55 ms, the hold reached 0.4557 V
-and the tick period then was 9.949 ms in both (reset at slow). At fast, tracking lasted 3.15 and
-3.35 ms, the hold reached 0.2661 V and the period was 9.859 ms (reset at fast). The clock was high at release in both
-runs, because the ring had not started yet; the tracking logic for a release with the clock low is
-shown by the cosim bench.
+The reset bench (D4), outside CI, releases a 20 us reset 20 us after power-up, with the hold at 0
+V, for two starting phases of the ring (reset at slow and at fast, commit b5516a3). At slow,
+tracking lasted 7.82 and 7.91 ms, the hold reached 0.4557 V and the tick period then was 9.949 ms
+in both. At fast, tracking lasted 3.15 and 3.34 ms, the hold reached 0.2661 V and the period was
+9.860 and 9.859 ms. The clock was high at release in both runs, because the ring had not started
+yet; the tracking logic for a release with the clock low is shown by the cosim bench, which on
+commit b5516a3 counted 4 ring periods per tick, 100 per refresh and two rising clock edges of
+tracking for each release at every corner.
 
 Planted fault
 -------------
@@ -182,13 +186,17 @@ width, so K is 2. On a copy of the project, bias_loop at typical gave -4.0 dB ag
 CI
 --
 
-``bash .ci/run`` on a clean clone of commit db1aac7, with an empty HOME and a copy of shared beside
-it, on 8 cores: 2029 s wall, 74 tests passed, and ``signoff run signoff/timer.toml`` ended SIGNOFF
-OPEN with 11 of 20 spec items passed; the 9 failing items are the power row and the rows whose
-benches are not built, all on the pending list. The fault bias_k_ratio was caught (bias_loop -3.96
-to -4.05 dB). No run ended in "timestep too small", so none was repeated with the careful settings.
-Wall time of each bench run, with eight runs sharing the cores: timer 885 to 942 s, tempco 341 to
-409 s, line 264 to 446 s, hold 731 s, trim 148 to 305 s.
+``bash .ci/run`` on a clean clone of commit 83212fc, with an empty HOME and a copy of shared beside
+it, on 8 cores: 1669 s wall, 86 tests passed, and ``signoff run signoff/timer.toml`` ended SIGNOFF
+OPEN with 12 of 20 spec items passed; the 8 failing items are the rows whose benches are not built
+(model, sequencer, flow), all on the pending list. The fault bias_k_ratio was caught (bias_loop
+-3.96 to -4.05 dB). Every figure equals that of the CI run of commit b5516a3, which the tables above
+quote; 33 held periods were read back from other benches of the run (cached_NAME = 1) and no run was
+repeated with the careful solver settings. Wall time of each bench run, with eight runs sharing the
+cores: timer 934 to 1050 s, hold 537 s; the bench runs took 10051 s in all, against 13869 s in the
+run of commit b5516a3, which read nothing back (2231 s wall, 12 of 20 items passed).
 
-An earlier CI run of commit f2e265d, on another day, took 1709 s. The same benches on another host (commit
-5a99b44) ran past their time-outs, which Whole timer, Failures met (doc/notes/) records with the change that followed.
+The CI run of commit db1aac7, before the sequencer change, took 2029 s and ended SIGNOFF OPEN with 11
+of 20 items passed, power at 8.11 nW. An earlier CI run of commit f2e265d, on another day, took 1709
+s. The same benches on another host (commit 5a99b44) ran past their time-outs, which Whole timer,
+Failures met (doc/notes/) records with the change that followed.

@@ -51,7 +51,10 @@ Benches past their time-outs on a slower host
   period ran for 70 ms whatever the corner. The benches now set xtrtol=2 and chgtol = 1e-17, end a
   held-period run two whole periods after the ring settles (and lengthen it once if those two
   periods still differ by more than 0.05 %), size the timer run with 5 % of room in place of 15 %,
-  and signoff/timer.toml sets patience = 3.
+  and signoff/timer.toml sets patience = 3. The production trim at code 13 is the same simulation in
+  every bench of a corner or draw, and tempco's 27 C run at 1.2 V is the trim bench's check of the
+  trimmed code, so a held period is now stored under a key made of the deck and the contents of
+  every file it reads, and a later bench with the same key reads it back (cached_NAME = 1).
 
 Looser solver settings fail at the restorer's first trip
   With trtol 7, or trtol 3 with reltol 2e-4, every corner stopped with "timestep too small" at the

@@ -29,7 +29,7 @@ the refresh. A five-bit capacitor trim, set once at 27 C, takes out the process 
 
 ## Results
 
-Schematic figures from the CI run of commit db1aac7 (`signoff run signoff/timer.toml`, ten
+Schematic figures from the CI run of commit b5516a3 (`signoff run signoff/timer.toml`, ten
 fixed-seed draws for the mismatch rows), recorded with the block runs in Recorded runs (doc/); the row names
 are those of the specification.
 
@@ -42,7 +42,7 @@ are those of the specification.
 | period_27c_mismatch, 10 draws at typical | 2 % | | -0.78 to +0.72 % | | trim |
 | line, 1.08 to 1.32 V | 3 % | 0.005 % | 0.24 % | 0.29 % | line |
 | hold_drift over one 250 ms hold | 2 % at fast | | | 0.35 % | hold |
-| power at 1.2 V | 8 nW at typical | | 8.11 nW, missed | | timer |
+| power at 1.2 V | 8 nW at typical | | 7.98 nW | | timer |
 | bias_start, 2 ms after enable | 1 % | 0.0004 % | 0.0003 % | 0.0001 % | bias_start |
 | bias_loop gain | -6 dB | -8.79 dB | -8.79 dB | -8.79 dB | bias_loop |
 
@@ -79,8 +79,8 @@ Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and the `signoff` comma
 `signoff run signoff/timer.toml` judges every row of the specification at every corner. `signoff` is
 a tool that this project needs and does not contain. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. CI (`bash .ci/run`) builds everything, runs `make test` and
-`signoff run signoff/timer.toml`, and prints signoff/pending. On 8 cores a whole CI run took 2029 s
-(commit db1aac7) and ended SIGNOFF OPEN: every failing item was on the pending list, and the
+`signoff run signoff/timer.toml`, and prints signoff/pending. On 8 cores a whole CI run took 1669 s
+(commit 83212fc) and ended SIGNOFF OPEN: every failing item was on the pending list, and the
 planted fault was caught. signoff run runs only the benches that carry a row, so the block benches
 are recorded runs of `signoff sim` in Recorded runs (doc/).
 
@@ -91,7 +91,7 @@ are recorded runs of `signoff sim` in Recorded runs (doc/).
 | spice/ | one subcircuit a file, and the top level tick_timer |
 | rtl/ | tick_sequencer.sv, its synthesis script and Makefile |
 | benches/ | plain ngspice decks, and the Python command benches of the whole timer |
-| tick/ | production trim, waveform measurements, the whole-timer harness, leakage sum |
+| tick/ | production trim, waveform measurements, the whole-timer harness and its store of held periods, leakage sum |
 | signoff/ | timer.toml, the copied limits, pending |
 | tests/ | pytest, tests/cases/, tests/faults/ |
 | doc/ | design review, changes from the published timer, block notes, recorded runs |
