@@ -27,6 +27,8 @@ SETTLE = 22e-3
 SETTLED_PCT = 0.05
 # the longest tick period expected at the centre trim code: slow corner 10.8 ms with 20 % for mismatch
 CENTRE_PERIOD_MAX = 13e-3
+# room on the trimmed period for the corner's temperature and supply
+ROOM = 1.05
 
 
 class BenchError(RuntimeError):
@@ -96,9 +98,8 @@ def code_bits(code):
 # by fixed logic levels, ngspice named the supply node), so a run that ends so is repeated once with
 # the careful settings, and the bench prints that it was.
 def solver_options(abstol=1e-15, careful=False):
-    if careful:
-        return f"method=gear reltol=1e-4 abstol={abstol:g} chgtol=1e-18 gmin=1e-16"
-    return f"method=gear reltol=1e-4 abstol={abstol:g} chgtol=1e-17 gmin=1e-16 xtrtol=2"
+    chgtol, xtrtol = ("1e-18", "") if careful else ("1e-17", " xtrtol=2")
+    return f"method=gear reltol=1e-4 abstol={abstol:g} chgtol={chgtol} gmin=1e-16{xtrtol}"
 
 
 # the three ring nodes start equal and the ring would sit at its balance point; one node's capacitor
@@ -284,8 +285,8 @@ def trim_period(corner, code, longest=CENTRE_PERIOD_MAX):
 
 
 def trimmed_longest(code, centre_period):
-    """Longest tick period to allow for at the trimmed code: 5 % for temperature and supply."""
-    return trim.tick_period(code, centre_period) * 1.05
+    """Longest tick period to allow for at the trimmed code."""
+    return trim.tick_period(code, centre_period) * ROOM
 
 
 def production_trim(corner):
@@ -302,9 +303,8 @@ def production_trim(corner):
 
 
 def run_length(code, centre_period, ring_periods, release=RELEASE):
-    """Run length after reset for this many ring periods at the trimmed code, with 5 % of room for the
-    corner's temperature and supply."""
-    return release + ring_periods * trim.tick_period(code, centre_period) / 4 * 1.05
+    """Run length after reset for this many ring periods at the trimmed code."""
+    return release + ring_periods * trim.tick_period(code, centre_period) / 4 * ROOM
 
 
 def emit(name, value):
