@@ -196,6 +196,10 @@ repeated with the careful solver settings. Wall time of each bench run, with eig
 cores: timer 934 to 1050 s, hold 537 s; the bench runs took 10051 s in all, against 13869 s in the
 run of commit b5516a3, which read nothing back (2231 s wall, 12 of 20 items passed).
 
+CI on a clean clone of commit 5bbfb13, which only merges two repeated constants of the harness
+(the decks are unchanged), took 1759 s, passed 86 tests, ended SIGNOFF OPEN with 12 of 20 items
+passed, read back 33 held periods, and printed the same figures as the run of commit 83212fc.
+
 The CI run of commit db1aac7, before the sequencer change, took 2029 s and ended SIGNOFF OPEN with 11
 of 20 items passed, power at 8.11 nW. An earlier CI run of commit f2e265d, on another day, took 1709
 s. The same benches on another host (commit 5a99b44) ran past their time-outs, which Whole timer,

@@ -79,8 +79,8 @@ Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and the `signoff` comma
 `signoff run signoff/timer.toml` judges every row of the specification at every corner. `signoff` is
 a tool that this project needs and does not contain. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. CI (`bash .ci/run`) builds everything, runs `make test` and
-`signoff run signoff/timer.toml`, and prints signoff/pending. On 8 cores a whole CI run took 1669 s
-(commit 83212fc) and ended SIGNOFF OPEN: every failing item was on the pending list, and the
+`signoff run signoff/timer.toml`, and prints signoff/pending. On 8 cores a whole CI run took 1759 s
+(commit 5bbfb13) and ended SIGNOFF OPEN: every failing item was on the pending list, and the
 planted fault was caught. signoff run runs only the benches that carry a row, so the block benches
 are recorded runs of `signoff sim` in Recorded runs (doc/).
 
