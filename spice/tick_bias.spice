@@ -8,20 +8,21 @@ xnor_pb off sample nor_mid vdd sg13_hv_pmos w=0.5u l=1u
 xnor_na off enable vss vss sg13_hv_nmos w=0.5u l=1u
 xnor_nb off sample vss vss sg13_hv_nmos w=0.5u l=1u
 
-* pmos mirror, 100 um2 each
-xp1 vbias pgate vdd vdd sg13_hv_pmos w=10u l=10u
-xp2 pgate pgate vdd vdd sg13_hv_pmos w=10u l=10u
+* pmos mirror, 400 um2 each for 0.23 mV, 0.9 % of the readout current each
+xp1 vbias pgate vdd vdd sg13_hv_pmos w=20u l=20u
+xp2 pgate pgate vdd vdd sg13_hv_pmos w=20u l=20u
 
 * pgate at vdd while off
 * the mirror then starts from zero current, so release cannot lift arm before inject has run
 xhigh_a high_mid enable vdd vdd sg13_hv_pmos w=0.5u l=1u
 xhigh_b pgate sample high_mid vdd sg13_hv_pmos w=0.5u l=1u
 
-* output diode, 32 units of 4u x 12.5u
+* output diode, 32 units of 8u x 25u, 6400 um2
 * one unit is the readout in tick_hold; common centroid with it, readout unit in the middle
-xm1 vbias vbias vss vss sg13_hv_nmos w=128u l=12.5u ng=32
-* k = 6; l = 8u instead of 12.5u saves 5700 um2, lowers the current 6 % and adds about
-* +120 ppm/K to tc(i) at typical
+xm1 vbias vbias vss vss sg13_hv_nmos w=256u l=25u ng=32
+* k = 6 at l = 8u, a third of the diode length, which saves about 34000 um2
+* tc(i) rises with the diode length (3364 ppm/K at 12.5u, 3587 at 25u, typical), and the ring's
+* sink ratio is set to match it
 xm2 pgate vbias source vss sg13_hv_nmos w=491.52u l=8u ng=48
 
 * 4.3 Mohm, rhigh 0.39 Mohm of it (9 %)
