@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/timer.toml
 
-.PHONY: setup build rtl test timer signoff pending clean offset-run
+.PHONY: setup build rtl test timer signoff pending clean offset-run mismatch-corners crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,3 +34,30 @@ offset-run: setup build
 	git archive HEAD | tar -x -C build/offset-run
 	cd build/offset-run && patch -p1 < ../../tests/cases/readout_offset.patch
 	cd build/offset-run && $(MAKE) -C rtl all && signoff sim $(CONFIG) tempco --corner typical --samples 0 --out out
+
+# tempco with ten mismatch draws at slow and at fast, outside CI (over an hour on four cores)
+mismatch-corners: setup build
+	rm -rf build/mismatch-corners && mkdir -p build/mismatch-corners
+	for corner in slow fast; do \
+		signoff sim $(CONFIG) tempco --corner $$corner --samples 10 -j 4 \
+			--out build/mismatch-corners/$$corner > build/mismatch-corners/$$corner.txt 2>&1; \
+		status=$$?; cat build/mismatch-corners/$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
+	done
+
+# block benches at the crossed corners, outside CI: ss and 0 C at 1.32 V, ff and 70 C at 1.08 V,
+# and the transistor corners against the other passive corner (benches/crossings.toml).
+# ring_line sweeps 1.08 and 1.32 V itself, so it runs at the plain corners for the supply crossings.
+CROSSING_BENCHES = bias_loop bias_start ring_line ring_trim restore
+crossings: setup build
+	rm -rf build/crossings && mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		for run in "$(CONFIG) slow 1.32" "$(CONFIG) fast 1.08" "benches/crossings.toml slow_bcs" \
+				"benches/crossings.toml fast_wcs"; do \
+			set -- $$run; config=$$1; corner=$$2; at=""; folder=$$corner; \
+			if [ -n "$$3" ] && [ $$bench != ring_line ]; then at="--at vdd=$$3"; folder=$${corner}_$$3; fi; \
+			signoff sim $$config $$bench --corner $$corner $$at --samples 0 -j 4 \
+				--out build/crossings/$$folder/$$bench >> build/crossings/$$bench.txt 2>&1 \
+				|| { cat build/crossings/$$bench.txt; exit 1; }; \
+		done; \
+		cat build/crossings/$$bench.txt; \
+	done

@@ -31,6 +31,14 @@ xcin ring 0 cap_cmim w=1.8u l=1.8u
 vres sres 0 {vdd}
 xdres irestore irestore sres sres sg13_hv_pmos w=1u l=10u
 
+* The operating point fails at some temperatures of some mismatch draws, and from the transient
+* operating point that ngspice falls back on, the clamp chain relaxes for over 100 ms. Each run
+* therefore starts from zero, as at power-up, and is measured after about 30 ms. The pulse
+* breaks the symmetry of the three nodes.
+inudge 0 load1 pulse(0 1n 0.5m 1u 1u 20u 1)
+* supply nodes start at their level, because a step through 10 kohm failed the first time point
+.ic v(vdd)={vdd} v(vlogic)={vdd}
+
 .option method=gear reltol=1e-4
 .save v(load0)
 
@@ -39,15 +47,15 @@ set num_threads=1
 alter vring dc=1.08
 alter vlog dc=1.08
 alter vres dc=1.08
-tran 20u 50m
-meas tran ta when v(load0)=0.3 rise=6
-meas tran tb when v(load0)=0.3 rise=14
+tran 20u 100m uic
+meas tran ta when v(load0)=0.3 rise=14
+meas tran tb when v(load0)=0.3 rise=22
 alter vring dc=1.32
 alter vlog dc=1.32
 alter vres dc=1.32
-tran 20u 50m
-meas tran ta when v(load0)=0.3 rise=6
-meas tran tb when v(load0)=0.3 rise=14
+tran 20u 100m uic
+meas tran ta when v(load0)=0.3 rise=14
+meas tran tb when v(load0)=0.3 rise=22
 let p108 = (tran1.tb-tran1.ta)/8
 let p132 = (tran2.tb-tran2.ta)/8
 let period_108_ms = p108*1e3

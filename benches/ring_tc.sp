@@ -31,25 +31,33 @@ xcin ring 0 cap_cmim w=1.8u l=1.8u
 vres sres 0 {vdd}
 xdres irestore irestore sres sres sg13_hv_pmos w=1u l=10u
 
+* The operating point fails at some temperatures of some mismatch draws, and from the transient
+* operating point that ngspice falls back on, the clamp chain relaxes for over 100 ms. Each run
+* therefore starts from zero, as at power-up, and is measured after about 30 ms. The pulse
+* breaks the symmetry of the three nodes.
+inudge 0 load1 pulse(0 1n 0.5m 1u 1u 20u 1)
+* supply nodes start at their level, because a step through 10 kohm failed the first time point
+.ic v(vdd)={vdd} v(vlogic)={vdd}
+
 .option method=gear reltol=1e-4
 .save v(load0) i(vring) v(sring) i(vres)
 
 .control
 set num_threads=1
 option temp=0
-tran 20u 50m
-meas tran ta when v(load0)=0.3 rise=6
-meas tran tb when v(load0)=0.3 rise=14
+tran 20u 100m uic
+meas tran ta when v(load0)=0.3 rise=14
+meas tran tb when v(load0)=0.3 rise=22
 option temp=27
-tran 20u 50m
-meas tran ta when v(load0)=0.3 rise=6
-meas tran tb when v(load0)=0.3 rise=14
+tran 20u 100m uic
+meas tran ta when v(load0)=0.3 rise=14
+meas tran tb when v(load0)=0.3 rise=22
 meas tran iring_avg avg i(vring) from=ta to=tb
 meas tran ires_avg avg i(vres) from=ta to=tb
 option temp=70
-tran 20u 50m
-meas tran ta when v(load0)=0.3 rise=6
-meas tran tb when v(load0)=0.3 rise=14
+tran 20u 100m uic
+meas tran ta when v(load0)=0.3 rise=14
+meas tran tb when v(load0)=0.3 rise=22
 let p0 = (tran1.tb-tran1.ta)/8
 let p27 = (tran2.tb-tran2.ta)/8
 let p70 = (tran3.tb-tran3.ta)/8

@@ -8,8 +8,16 @@ xmp0a iring iring vdd vdd sg13_hv_pmos w=10u l=20u $ two units of 0.15 nA, iring
 xmp0b iring iring vdd vdd sg13_hv_pmos w=10u l=20u
 
 * nmos bias
-xmpx bn iring vdd vdd sg13_hv_pmos w=10u l=20u $ one unit, so in tracks ip
-xmn0 bn bn vss vss sg13_hv_nmos w=20u l=20u $ 400 um2 for 0.35 mV
+* The copy and the diode are four units each, two in series twice over, so that every device
+* keeps the length of the mirror it matches. Single devices 28 um long moved the period by 4 %.
+xmpx_a bn_copy iring vdd vdd sg13_hv_pmos w=10u l=20u $ one unit in all, so in tracks ip
+xmpx_b bn_copy iring vdd vdd sg13_hv_pmos w=10u l=20u
+xmpx_c bn iring bn_copy vdd sg13_hv_pmos w=10u l=20u
+xmpx_d bn iring bn_copy vdd sg13_hv_pmos w=10u l=20u
+xmn0_a bn bn bn_diode vss sg13_hv_nmos w=20u l=20u $ 1600 um2 for 0.18 mV
+xmn0_b bn bn bn_diode vss sg13_hv_nmos w=20u l=20u
+xmn0_c bn_diode bn vss vss sg13_hv_nmos w=20u l=20u
+xmn0_d bn_diode bn vss vss sg13_hv_nmos w=20u l=20u
 xmnr irestore bn vss vss sg13_hv_nmos w=13.3u l=20u $ 0.1 nA sink, flat from 0.3 V to vdd
 
 * ring stages
@@ -53,8 +61,17 @@ xwr ring vss cparasitic c=1f
 * ptat clamp
 * Bodies stay on vss, so each cell gives vt*ln(k) with k the density ratio of its pair,
 * free of n and of the threshold. The chain tops out near 0.99 V at ss, 70 C and 1.08 V.
-xmpm pm pm vdd vdd sg13_hv_pmos w=1u l=10u $ feed master, 20 pA
-xmkm pm bn vss vss sg13_hv_nmos w=2.67u l=20u
+* feed master, 20 pA, and its sink are four units each, as the bias copy
+* 3u x 30u on the master and every feed slowed the start by 7 ms, and with them a sink 40 um long moved
+* the period by 6 %
+xmpm_a pm_mid pm vdd vdd sg13_hv_pmos w=1u l=10u
+xmpm_b pm_mid pm vdd vdd sg13_hv_pmos w=1u l=10u
+xmpm_c pm pm pm_mid vdd sg13_hv_pmos w=1u l=10u
+xmpm_d pm pm pm_mid vdd sg13_hv_pmos w=1u l=10u
+xmkm_a pm bn feed_mid vss sg13_hv_nmos w=2.67u l=20u
+xmkm_b pm bn feed_mid vss sg13_hv_nmos w=2.67u l=20u
+xmkm_c feed_mid bn vss vss sg13_hv_nmos w=2.67u l=20u
+xmkm_d feed_mid bn vss vss sg13_hv_nmos w=2.67u l=20u
 
 xmpf1 g1 pm vdd vdd sg13_hv_pmos w=1u l=10u
 xma1 g1 g1 vss vss sg13_hv_nmos w=3u l=30u $ 3 um wide, narrower cells fall below ptat

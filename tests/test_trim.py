@@ -6,13 +6,12 @@ import pytest
 from tick.trim import LAST_CODE, MEASURE_CODE, TARGET_TICK, tick_period, trim_code
 
 # ring period (ms) at codes 0 to 31, typical corner, fixed 0.3 nA, from the ring_trim bench at
-# typical on the ring before its power-up boost; `signoff sim signoff/timer.toml ring_trim --corner
-# typical` on the present ring gives codes 0, 1, 13, 30 and 31 within 0.01 % of these
+# typical (`signoff sim signoff/timer.toml ring_trim --corner typical`)
 RING_MS = [
-    1.88497, 1.93218, 1.97949, 2.02670, 2.07426, 2.12148, 2.16878, 2.21597,
-    2.26354, 2.31075, 2.35804, 2.40525, 2.45280, 2.49999, 2.54729, 2.59448,
-    2.64235, 2.68954, 2.73683, 2.78402, 2.83155, 2.87873, 2.92600, 2.97318,
-    3.02070, 3.06788, 3.11514, 3.16232, 3.20983, 3.25700, 3.30426, 3.35141,
+    1.88539, 1.93535, 1.98547, 2.03538, 2.08570, 2.13566, 2.18574, 2.23570,
+    2.28609, 2.33605, 2.38616, 2.43608, 2.48639, 2.53636, 2.58641, 2.63637,
+    2.68708, 2.73703, 2.78711, 2.83704, 2.88735, 2.93729, 2.98733, 3.03729,
+    3.08765, 3.13759, 3.18764, 3.23757, 3.28787, 3.33781, 3.38783, 3.43777,
 ]
 
 
@@ -27,9 +26,13 @@ def measured_for(code, fraction=0.0):
     return tick_at(MEASURE_CODE, scale)
 
 
-def test_nominal_ring_keeps_centre_code():
-    assert trim_code(tick_at(MEASURE_CODE, 1.0)) == MEASURE_CODE
+def test_10_ms_keeps_centre_code():
     assert trim_code(TARGET_TICK) == MEASURE_CODE
+
+
+def test_ring_at_fixed_current():
+    # 0.3 nA gives a 10.15 ms tick at code 13, and code 12 is the nearest to 10 ms
+    assert trim_code(tick_at(MEASURE_CODE, 1.0)) == 12
 
 
 @pytest.mark.parametrize("code", [0, 1, 5, 13, 20, 30, 31])

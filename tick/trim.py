@@ -7,12 +7,10 @@ MEASURE_CODE = 13
 LAST_CODE = 31
 
 # ring load at the typical corner, three nodes together. The ratio comes from the
-# least-squares fit over codes 0 to 31 of the ring_trim bench at typical on the ring
-# before its power-up boost (c0_over_cu = 39.836, fit error 0.014 %); `signoff sim
-# signoff/timer.toml ring_trim --corner typical` on the present ring gives 39.839.
-# C_U is the bit-0 capacitance of the three tick_trim instances.
-C_U = 12.24e-15
-C_0 = 39.836 * C_U
+# least-squares fit over codes 0 to 31 of the ring_trim bench at typical (c0_over_cu = 37.637,
+# fit error 0.013 %). C_U is the bit-0 capacitance of the three tick_trim instances.
+C_U = 12.91e-15
+C_0 = 37.637 * C_U
 
 
 def tick_period(code, measured):
