@@ -1,9 +1,10 @@
 ring_line: ring period at 1.08 and 1.32 V supply, fixed injected current
 
-* supplies through 10 kohm
-vring sring 0 {vdd}
+* supplies through 10 kohm, ramped from zero in 10 us, at the level set by the loop below
+.param supply=1.08
+vring sring 0 pwl(0 0 10u {supply})
 rring sring vdd 10k
-vlog slog 0 {vdd}
+vlog slog 0 pwl(0 0 10u {supply})
 rlog slog vlogic 10k
 
 * fixed ring current, a bench stimulus in place of the hold readout
@@ -28,7 +29,7 @@ xtrim2 load2 0 t0 t1 t2 t3 t4 tick_trim
 
 * restorer stand-in: its input and its bias diode
 xcin ring 0 cap_cmim w=1.8u l=1.8u
-vres sres 0 {vdd}
+vres sres 0 pwl(0 0 10u {supply})
 xdres irestore irestore sres sres sg13_hv_pmos w=1u l=10u
 
 * The operating point fails at some temperatures of some mismatch draws, and from the transient
@@ -36,23 +37,17 @@ xdres irestore irestore sres sres sg13_hv_pmos w=1u l=10u
 * therefore starts from zero, as at power-up, and is measured after about 30 ms. The pulse
 * breaks the symmetry of the three nodes.
 inudge 0 load1 pulse(0 1n 0.5m 1u 1u 20u 1)
-* supply nodes start at their level, because a step through 10 kohm failed the first time point
-.ic v(vdd)={vdd} v(vlogic)={vdd}
 
 .option method=gear reltol=1e-4
 .save v(load0)
 
 .control
 set num_threads=1
-alter vring dc=1.08
-alter vlog dc=1.08
-alter vres dc=1.08
 tran 20u 100m uic
 meas tran ta when v(load0)=0.3 rise=14
 meas tran tb when v(load0)=0.3 rise=22
-alter vring dc=1.32
-alter vlog dc=1.32
-alter vres dc=1.32
+alterparam supply=1.32
+reset
 tran 20u 100m uic
 meas tran ta when v(load0)=0.3 rise=14
 meas tran tb when v(load0)=0.3 rise=22
