@@ -2,13 +2,16 @@ tick_hold design notes
 ======================
 
 The bias voltage is sampled through two stacked sg13_hv NMOS switches onto a 1 pF intermediate node
-(mid) and a 10 pF hold node, both cap_cmim. The outer switch closes with enable and the inner one
-with sample, so mid has followed vbias for half a ring period before the hold is connected. The held gate drives one sg13_hv
-readout unit matched to the output device of tick_bias (same 4 um by 12.5 um unit, 1 of 32), so the
-ring receives about 0.33 nA at typical. The readout drain is cascoded by an sg13_hv NMOS with its gate
-on vdd, and the cascode drain is the iring pin. The readout current changes by at most 0.25 % for an
-iring voltage from 0.30 V to 1.08 V at the three corners. While enable and sample are both low, two
-series sg13_hv PMOS hold mid at vdd, so the inner switch sees a gate-source voltage of minus the held
+(mid) and a 10 pF hold node, both cap_cmim. The hold is two plates of 57.68 um by 57.68 um (3327 um2
+each, 5.000 pF each from the kit model's area and fringe terms), because the kit's DRC deck allows
+at most 5625 um2 for one MIM device (rule MIM.g). The outer switch closes with enable and the inner
+one with sample, so mid has followed vbias for half a ring period before the hold is connected. The
+held gate drives one sg13_hv readout unit matched to the output device of tick_bias (the same 8 um
+by 25 um unit, 1 of 32), so the ring receives about 0.31 nA at typical. The readout drain is
+cascoded by an sg13_hv NMOS with its gate on vdd, and the cascode drain is the iring pin. The
+readout current changed by at most 0.25 % for an iring voltage from 0.30 V to 1.08 V at the three
+corners (with the earlier 4 um by 12.5 um unit). While enable and sample are both low, two series
+sg13_hv PMOS hold mid at vdd, so the inner switch sees a gate-source voltage of minus the held
 level in every hold. The pull-up is released when enable rises.
 
 The outer switch has 3.4 Mohm and the inner one 6.4 Mohm at ss and 0 C, with the gate at 1.08 V and
@@ -27,7 +30,8 @@ follows. Leakage comes from replica devices on a copy of the held voltage, which
 switch and readout sizes and must be kept equal to them. Leakage is positive when it discharges the
 hold, and a positive drift is a longer period.
 
-``signoff sim signoff/timer.toml hold --corner fast --samples 0``:
+``signoff sim signoff/timer.toml hold --corner fast --samples 0``, in the CI run of commit b5516a3,
+with the single 81.6 um plate and the 4 um by 12.5 um readout:
 
 =============================  ========
 Figure                         fast
@@ -78,3 +82,15 @@ Drift read during the ring's start-up
 Capacitor replica
   A cap_cmim replica on a fixed voltage read -1.4 fA. Its 55 mohm series resistor turns one rounding
   step of the node voltage into 1.8 fA, so the replica was dropped.
+
+Hold capacitor over the largest MIM
+  The hold was one cap_cmim of 81.6 um by 81.6 um (6659 um2), and rule MIM.g of the kit's DRC deck
+  allows 5625 um2 for one device. It is now two instances of 57.68 um by 57.68 um, each solved for
+  5.000 pF from the model's 1.5 fF/um2 and 0.04 fF/um, placed as separate instances so that each
+  has its own mismatch draw and layout device.
+
+Readout mismatch
+  The 4 um by 12.5 um readout unit has a threshold sigma of about 1 mV against the output device,
+  2.8 % of the ring current, which with the rest of the bias loop gave a 5.0 % sigma over the ten
+  draws at typical. The unit of both is now 8 um by 25 um (0.5 mV, 1.4 %), and the tick_bias notes
+  give the budget.

@@ -25,26 +25,47 @@ gate-source voltage and passes 44 fA at ff and 70 C, 0.03 % of the current in bn
 The boost has no static current and acts only after power-up, while delay is still
 below vdd.
 
-Results at 0.3 nA injected, trim code 13, and from power-up of the analog chain:
+Results at 0.3 nA injected, trim code 13, and from power-up of the analog chain (ring_tc and
+ring_start on commit 52f6738 with the trim bank of 4.08 fF bits, ring_line on commit c507039 with
+the 4.30 fF bits; the start-up figures of the earlier ring are kept for the fast corner):
 
 ==============================  =========  ======  ======
 Figure                          typical    slow    fast
 ==============================  =========  ======  ======
-period at 27 C (ms)             2.500      2.688   2.296
-TC(Q) (ppm/K)                   3461       3403    3291
-change 1.08 V to 1.32 V         0.24 %     0.27 %  0.19 %
+period at 27 C (ms)             2.500      2.687   2.297
+TC(Q) (ppm/K)                   3444       3387    3263
+change 1.08 V to 1.32 V         0.245 %    0.254 %  0.154 %
 power at the corner (nW)        1.38       1.24    1.53
 irestore (nA)                   0.099      0.099   0.099
-input current arrives (ms)      0.04       4.3     0.02
-period within 0.1 % (ms)        16.5       24.4    12.6
+input current arrives (ms)      2.84       4.69    0.02
+period within 0.1 % (ms)        21.4       24.8    18.2
 ==============================  =========  ======  ======
 
 The figures come from benches/ring_tc.sp, benches/ring_line.sp and benches/ring_start.sp,
 each run as ``signoff sim signoff/timer.toml BENCH --corner C --samples 0``. TC(Q) is the chord
-from 0 C to 70 C over the 27 C value. Ten fixed-seed mismatch samples at typical give
-TC(Q) from 3138 to 3710 ppm/K (sigma 168 ppm/K). The start-up devices leave TC(Q), the
-line change and the power within 6 ppm/K, 0.01 % and 0.001 nW of the ring without
-them. Without the boost the same bench settles at 32.7, about 53 and 19.1 ms.
+from 0 C to 70 C over the 27 C value. Ten fixed-seed mismatch draws at typical give a period
+sigma of 1.40 % and TC(Q) from 3357 to 3526 ppm/K (sigma 55 ppm/K). ring_tc and ring_line start
+each run from zero, as at power-up, and measure eight periods from the 14th rising edge. The input
+current arrives later than with the earlier tick_bias (0.04 ms at typical), because its output
+device and hold now carry more capacitance.
+
+A 1 mV offset in series with one gate moved the period at 0.3 nA and typical by:
+
+=====================================  ==============  ==========  ===========
+Device                                 change per mV   area (um2)  share (%)
+=====================================  ==============  ==========  ===========
+xmpx, copy for the NMOS bias           -1.95 %         800         0.31
+xmn0, NMOS bias diode                  -2.16 %         1600        0.38
+xmp0a or xmp0b, input diode            +1.26 %         200 each    0.57 both
+xmpm, feed master                      -0.95 %         40          0.67
+xmkm, feed sink                        -1.07 %         213         0.51
+xmk1, first cell sink                  +0.33 %         80          0.26
+xmpf4, top feed                        +0.29 %         10          0.42
+one sink unit of a stage               +0.37 %         390         0.13
+=====================================  ==============  ==========  ===========
+
+The sensitivities are those of the earlier single devices, and the share is the sensitivity times
+the kit's threshold sigma at the present area. Every other device gives less than 0.15 %.
 
 ring_start starts with uic and ramps the supply in 10 us through 10 kohm, with
 tick_bias and tick_hold tracking from power-up and the restorer replaced by its input
@@ -110,6 +131,28 @@ Symmetric start in simulation
   ``inudge 0 load1 pulse(0 1n 0.5m 1u 1u 20u 1)`` starts the ring both from uic and from
   an operating point. From an operating point ``.ic v(xring.xc1.1)=0.2`` also works.
 
+Mirror devices of another length
+  To cut the mismatch of the NMOS bias and the chain feed, single larger devices were tried: the
+  bias copy at 14 um by 28 um, its diode at 28 um by 28 um and the feed sink at 5.33 um by 40 um,
+  each at the width over length of the device it replaced. The period at 0.3 nA moved from 2.500
+  to 2.753 ms, and to 2.643 ms with the feed sink alone, because the current of a long weak-inversion
+  device depends on its length beyond the ratio. Each is now four units of the original device,
+  two in series twice over, and the period stayed at 2.508 ms.
+
+Feed devices too wide for the start
+  The feed master and the four feeds at 3 um by 30 um each put nine times the gate area on pm, and
+  the ring took 30.3 ms instead of 22.8 ms to settle at typical (ring_start). Only the master is
+  enlarged now, as a stack of four units, which gave 21.4 ms.
+
+Operating point of the ring benches in mismatch draws
+  With the four-unit mirrors, the operating point of ring_tc failed at 0 C in one or two of ten
+  draws (gmin and source stepping failed), ngspice started from its transient operating point,
+  and the clamp chain then relaxed for over 100 ms with vhi 70 mV high, which read as TC(Q) near
+  1800 ppm/K. A nodeset on the chain did not help. The same draw from zero, as at power-up, settled
+  within 20 ms at the right vhi, so ring_tc and ring_line now start from zero with a nudge on load1.
+  A step of the supply through 10 kohm then failed the first time point, so ring_tc starts the
+  supply nodes at their level and ring_line ramps its supplies in 10 us.
+
 Open points
 -----------
 
@@ -145,4 +188,6 @@ ratio are sized for 0.25 mV to 0.35 mV each (0.45 mV per pair), and mismatch sti
 gives a sigma of 168 ppm/K in TC(Q), which is 0.7 % of period at 70 C.
 
 The chain top reaches 0.99 V at ss, 70 C and 1.08 V, which leaves 0.09 V for the
-feed.
+feed. The top feed is one device, not a stack of four units like the master. With it as a stack,
+six of ten draws of ring_tc read periods 20 to 40 % long (from an operating point, before ring_tc
+started from zero), against one with the single device, and the stack was not tried again.
