@@ -16,6 +16,9 @@ xnode ring 0 cap_cmim w=14u l=14u
 isink irestore 0 0.1n
 
 xdut vdd 0 ring irestore clock tick_restore
+* the latch starts low, as the ring does; at ss and 1.32 V the operating point failed and the
+* transient that ngspice fell back on left the latch high, so the first clock edge was a fall
+.ic v(xdut.latch)=0 v(xdut.sense)={vdd}
 
 * the sequencer's clock pin load as in tick_logic, on its own supply
 vload vload 0 {vdd}
