@@ -45,6 +45,11 @@ readout gate (fA)              -0.10
 sum (fA)                       -1.17
 =============================  ========
 
+With the two 57.68 um plates and the 8 um by 25 um readout (hold at fast, commit ea20764 with the
+circuits of commit 3517ac0), the drift was 0.337 % (9.9047 to 9.9381 ms) and the hold moved -0.28
+mV. The leakage replicas in the hold bench still repeat the 4 um by 12.5 um readout, so its gate
+figure (-0.09 fA) is that of the old size.
+
 The channel leakage flows from mid (at vdd) into the hold, against the junction leakage. The kit's
 cap_cmim model has no leakage element, so the capacitor's leakage is not simulated. The cascode gate
 is on vdd and does not touch the hold.
