@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/timer.toml
 
-.PHONY: setup build rtl test timer signoff pending clean offset-run
+.PHONY: setup build rtl test timer signoff pending clean offset-run layout layout-png
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,3 +34,15 @@ offset-run: setup build
 	git archive HEAD | tar -x -C build/offset-run
 	cd build/offset-run && patch -p1 < ../../tests/cases/readout_offset.patch
 	cd build/offset-run && $(MAKE) -C rtl all && signoff sim $(CONFIG) tempco --corner typical --samples 0 --out out
+
+# the drawn core from the kit's PCells, and its picture in the layout notes
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/gds/tick_core.gds
+
+build/gds/tick_core.gds: layout/tick_core.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core.py -rd out=$@
+
+layout-png: build/gds/tick_core.gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core_png.py -rd gds=$< -rd png=doc/tick_core.png
