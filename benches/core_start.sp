@@ -1,7 +1,10 @@
 drawn core start-up from the off state into the ring's input, hold tracking from 0 V
 
 * gmin at its default adds tens of picoamps to nodes that carry femtoamps, so it is lowered
-.options method=gear reltol=1e-4 abstol=1e-15 gmin=1e-16
+* While the foot is open, the drawn resistor (78 segments in series) floats, and at the turn-on
+* ngspice stopped with a time step too small inside one segment. rshunt gives every node 1e18 ohm
+* to ground, under 1 fA in all.
+.options method=gear reltol=1e-4 abstol=1e-15 gmin=1e-16 rshunt=1e18
 
 * supply through 10 kohm, with a meter on the bias block
 vsupply supply 0 {vdd}

@@ -121,6 +121,14 @@ def dummy(kind, w, l, rail):
     return (kind, w, l, (rail, rail, rail))
 
 
+def unit_cell(kind, w, l):
+    return pcell("nmosHV" if kind == "nmos" else "pmosHV", w=um(w), l=um(l), ng=1)
+
+
+def row_width(units):
+    return sum(unit_cell(kind, w, l).dbbox().width() + GAP for kind, w, l, _ in units) - GAP
+
+
 def mos_row(x0, y0, units):
     """One row of units: source and drain tracks below, gate tracks above. Returns the row's top and right edge."""
     sd_nets = sorted({net for *_, (d, g, s) in units for net in (d, s)})
@@ -129,7 +137,7 @@ def mos_row(x0, y0, units):
     height = max(w for _, w, _, _ in units)
     x, spans = x0, {}
     for kind, w, l, (d, g, s) in units:
-        cell = pcell("nmosHV" if kind == "nmos" else "pmosHV", w=um(w), l=um(l), ng=1)
+        cell = unit_cell(kind, w, l)
         place(cell, x, active)
         strips = boxes(cell, (8, 2))
         poly = boxes(cell, (5, 0))[0]
@@ -185,11 +193,12 @@ def ring(x1, y1, x2, y2, net, well, bars=()):
 
 
 def group(x0, y0, kind, rail, rows):
-    """Rows of units in one tie ring; a p-type group sits in its own n-well. Returns its top and right edge."""
+    """Rows of units, centred, in one tie ring; a p-type group sits in its own n-well. Returns its top and right edge."""
     inner = x0 + RING + MARGIN
+    widest = max(row_width(units) for units in rows)
     y, right, bars = y0 + RING + MARGIN, inner, []
     for n, units in enumerate(rows):
-        y, edge = mos_row(inner, y, units)
+        y, edge = mos_row(inner + (widest - row_width(units)) / 2, y, units)
         right = max(right, edge)
         if n < len(rows) - 1:
             bars.append(y + 0.2)
