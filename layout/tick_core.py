@@ -10,11 +10,11 @@ MOS = {
     "nor_pb": ("pmos", 0.5, 1, 1, ("off", "sample", "nor_mid")),
     "nor_na": ("nmos", 0.5, 1, 1, ("off", "enable", "vss")),
     "nor_nb": ("nmos", 0.5, 1, 1, ("off", "sample", "vss")),
-    "p1": ("pmos", 10, 10, 1, ("vbias", "pgate", "vdd_bias")),
-    "p2": ("pmos", 10, 10, 1, ("pgate", "pgate", "vdd_bias")),
+    "p1": ("pmos", 20, 20, 2, ("vbias", "pgate", "vdd_bias")),
+    "p2": ("pmos", 20, 20, 2, ("pgate", "pgate", "vdd_bias")),
     "high_a": ("pmos", 0.5, 1, 1, ("high_mid", "enable", "vdd_bias")),
     "high_b": ("pmos", 0.5, 1, 1, ("pgate", "sample", "high_mid")),
-    "m1": ("nmos", 128, 12.5, 32, ("vbias", "vbias", "vss")),
+    "m1": ("nmos", 256, 25, 32, ("vbias", "vbias", "vss")),
     "m2": ("nmos", 491.52, 8, 48, ("pgate", "vbias", "source")),
     "foot_a": ("nmos", 1, 1, 1, ("foot", "enable", "vss")),
     "foot_b": ("nmos", 1, 1, 1, ("foot", "sample", "vss")),
@@ -27,7 +27,7 @@ MOS = {
     "inner": ("nmos", 4, 0.45, 1, ("hold", "sample", "mid")),
     "pull_a": ("pmos", 0.5, 1, 1, ("pull", "enable", "vdd_hold")),
     "pull_b": ("pmos", 0.5, 1, 1, ("mid", "sample", "pull")),
-    "read": ("nmos", 4, 12.5, 1, ("cascode", "hold", "vss")),
+    "read": ("nmos", 8, 25, 1, ("cascode", "hold", "vss")),
     "cascode": ("nmos", 1, 2, 1, ("iring", "vdd_hold", "cascode")),
 }
 
@@ -39,21 +39,21 @@ RESISTORS = [
 
 # capacitors: side, copies, top plate; every bottom plate is on vss
 CAPACITORS = [
-    ("chold", 81.6, 1, "hold"),
+    ("chold", 57.68, 2, "hold"),
     ("cmid", 25.8, 1, "mid"),
     ("carm", 8, 1, "arm"),
 ]
 
-# matched array: output diode rows with the readout in the middle of the centre row, and the
-# second device in rows above, below and between them
-DIODE_ROWS = 3
-SECOND_ROWS = 4
+# matched array, rows of (output diode units, second device units), each row symmetric about its
+# centre; the readout unit sits at the centre of the middle row
+ARRAY = [(7, 10), (7, 10), (4, 8), (7, 10), (7, 10)]
 
+# small devices, one row a tie ring; p-type rows sit in an n-well on their rail
 GROUPS = [
     ("nmos", "vss", ["nor_na", "nor_nb", "arm", "clamp", "foot_a", "foot_b", "outer", "inner", "cascode"]),
     ("pmos", "vdd_hold", ["pull_a", "pull_b"]),
     ("pmos", "vdd_bias", ["nor_pa", "nor_pb", "high_a", "high_b", "feed", "inject", "release"]),
-    ("pmos", "vdd_bias", ["dummy", "p1", "p2", "dummy"]),
+    ("pmos", "vdd_bias", ["dummy", "p1", "p2", "p2", "p1", "dummy"]),
 ]
 
 PORTS = ["vdd_bias", "vdd_hold", "vss", "enable", "sample", "vbias", "iring"]
@@ -62,11 +62,11 @@ PORTS = ["vdd_bias", "vdd_hold", "vss", "enable", "sample", "vbias", "iring"]
 TRACK = 0.3
 PITCH = 0.8
 COLUMN = 0.4
-COLUMN_PITCH = 1.2
+COLUMN_PITCH = 1.0
 GAP = 1.0
 RING = 0.6
 MARGIN = 1.0
-RES_PITCH = 1.5
+RES_PITCH = 1.35
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -111,13 +111,18 @@ def track(net, y, x):
     tracks.append((net, y, x))
 
 
-# mos rows
-def units_of(name):
-    kind, w, l, units, nets = MOS[name]
-    return [(kind, w / units, l, nets)] * units
+# mos rows; every unit of every device is taken once from its pool
+pools = {name: [(kind, w / units, l, nets)] * units for name, (kind, w, l, units, nets) in MOS.items()}
 
 
-def dummy(kind, w, l, rail):
+def take(name):
+    if not pools.get(name):
+        raise RuntimeError(f"no unit of {name} is left to place")
+    return pools[name].pop()
+
+
+def dummy(unit, rail):
+    kind, w, l, _ = unit
     return (kind, w, l, (rail, rail, rail))
 
 
@@ -211,42 +216,42 @@ def group(x0, y0, kind, rail, rows):
     return y2, x2
 
 
-def matched_rows():
-    """Diode rows hold the readout unit at their common centre; each row ends in dummies."""
-    kind, w, l, units, nets = MOS["m1"]
-    diode = [(kind, w / units, l, nets)] * units
-    readout = units_of("read")
-    per_row = (len(diode) + len(readout)) // DIODE_ROWS
-    rows, order = [], list(diode)
-    centre = DIODE_ROWS // 2
-    for n in range(DIODE_ROWS):
-        take = per_row - (len(readout) if n == centre else 0)
-        row, order = order[:take], order[take:]
-        if n == centre:
-            row = row[:take // 2] + readout + row[take // 2:]
-        rows.append(row)
-    rows[-1] += order
-    kind2, w2, l2, units2, nets2 = MOS["m2"]
-    second = [(kind2, w2 / units2, l2, nets2)] * units2
-    each = units2 // SECOND_ROWS
-    second_rows = [second[n * each:(n + 1) * each] for n in range(SECOND_ROWS)]
-    out = []
-    for n in range(SECOND_ROWS + DIODE_ROWS):
-        row = second_rows[n // 2] if n % 2 == 0 else rows[n // 2]
-        _, uw, ul, _ = row[0]
-        out.append([dummy("nmos", uw, ul, "vss")] + row + [dummy("nmos", uw, ul, "vss")])
-    return out
-
-
 def row_of(names, rail):
-    units = []
-    for name in names:
-        if name == "dummy":
-            units.append(None)
-        else:
-            units += units_of(name)
-    ref = next(unit for unit in units if unit)
-    return [unit or dummy(ref[0], ref[1], ref[2], rail) for unit in units]
+    """Units in the order named; a dummy copies the size of its nearest neighbour and sits on the rail."""
+    units = [None if name == "dummy" else take(name) for name in names]
+    for n, unit in enumerate(units):
+        if unit is None:
+            nearest = min((abs(k - n), other) for k, other in enumerate(units) if other)[1]
+            units[n] = dummy(nearest, rail)
+    return units
+
+
+def symmetric(first, second, centre=()):
+    """first and second units spread evenly and mirrored about the row's centre."""
+    (a, count_a), (b, count_b) = first, second
+    middle = list(centre) + [a] * (count_a % 2) + [b] * (count_b % 2)
+    if len(middle) > 1:
+        raise RuntimeError(f"row of {count_a} {a} and {count_b} {b} has no single centre")
+    half_a, half_b, half = count_a // 2, count_b // 2, []
+    for _ in range(half_a + half_b):
+        done_a, done_b = half.count(a), half.count(b)
+        pick_a = done_b >= half_b or done_a < half_a and (done_a + 0.5) * half_b <= (done_b + 0.5) * half_a
+        half.append(a if pick_a else b)
+    return half + middle + half[::-1]
+
+
+def matched_rows():
+    """The diode and second device interleaved, each row ending in dummies and padded to the widest."""
+    rows = []
+    for n, (diode, second) in enumerate(ARRAY):
+        centre = ["read"] if n == len(ARRAY) // 2 else []
+        rows.append(row_of(["dummy"] + symmetric(("m1", diode), ("m2", second), centre) + ["dummy"], "vss"))
+    widest = max(row_width(units) for units in rows)
+    for units in rows:
+        while row_width(units) + 2 * (row_width([units[0]]) + GAP) <= widest:
+            units.insert(0, units[0])
+            units.append(units[-1])
+    return rows
 
 
 # resistor array: segments side by side, joined in series by metal1 at alternate ends
@@ -254,7 +259,6 @@ def resistors(x0, y0):
     segments = []
     for kind, w, l, count, (first, last) in RESISTORS:
         segments += [(kind, w, l)] * count
-    ends = [RESISTORS[0][4][0]]
     head = 0.28
     x = x0
     sd = ["vss"] + [end for *_, (first, last) in RESISTORS for end in (first, last) if end not in ("tap",)]
@@ -268,7 +272,6 @@ def resistors(x0, y0):
         places.append((x + w / 2, base - head, base + l + head))
         x += RES_PITCH
     chain = places[1:-1]
-    free = []
     for n in range(len(chain) - 1):
         (xa, ba, ta), (xb, bb, tb) = chain[n], chain[n + 1]
         end = "top" if n % 2 == 0 else "bottom"
@@ -326,20 +329,19 @@ def capacitors(x0, top_edge, y_landing):
     return ly
 
 
-# floorplan, from the bottom up
-y = 0
-res_top, res_right = resistors(0, y)
-landing = res_top + 3.0
-cap_top = capacitors(1.0, res_top, landing)
-y = cap_top + 2.0
-right = res_right
+# floorplan: the resistor array with the capacitors over it, the small devices beside it, the
+# capacitor landings, and the matched array on top
+res_top, res_right = resistors(0, 0)
+y, right = 4.0, res_right
 for kind, rail, names in GROUPS:
-    rows = [row_of(names, rail)]
-    y, edge = group(0, y, kind, rail, rows)
+    y, edge = group(res_right + 3.0, y, kind, rail, [row_of(names, rail)])
     y += 3.0
     right = max(right, edge)
-y, edge = group(0, y, "nmos", "vss", matched_rows())
+cap_top = capacitors(1.0, res_top, max(res_top, y) + 2.0)
+y, edge = group(0, cap_top + 2.5, "nmos", "vss", matched_rows())
 right = max(right, edge)
+if left_over := [name for name, units in pools.items() if units]:
+    raise RuntimeError(f"units not placed: {', '.join(left_over)}")
 
 # columns
 nets = sorted({net for net, _, _ in tracks}, key=lambda net: (net not in PORTS, net))

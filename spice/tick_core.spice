@@ -11,15 +11,15 @@ xnor_na off enable vss vss sg13_hv_nmos w=0.5u l=1u
 xnor_nb off sample vss vss sg13_hv_nmos w=0.5u l=1u
 
 * bias: pmos mirror
-xp1 vbias pgate vdd_bias vdd_bias sg13_hv_pmos w=10u l=10u
-xp2 pgate pgate vdd_bias vdd_bias sg13_hv_pmos w=10u l=10u
+xp1 vbias pgate vdd_bias vdd_bias sg13_hv_pmos w=20u l=20u
+xp2 pgate pgate vdd_bias vdd_bias sg13_hv_pmos w=20u l=20u
 
 * bias: pgate at vdd while off
 xhigh_a high_mid enable vdd_bias vdd_bias sg13_hv_pmos w=0.5u l=1u
 xhigh_b pgate sample high_mid vdd_bias sg13_hv_pmos w=0.5u l=1u
 
 * bias: output diode of 32 units and the second device, k = 6
-xm1 vbias vbias vss vss sg13_hv_nmos w=128u l=12.5u ng=32
+xm1 vbias vbias vss vss sg13_hv_nmos w=256u l=25u ng=32
 xm2 pgate vbias source vss sg13_hv_nmos w=491.52u l=8u ng=48
 
 * bias: 4.3 Mohm, drawn as 75 rppd and 3 rhigh segments in series
@@ -44,15 +44,16 @@ xclamp vbias off vss vss sg13_hv_nmos w=0.5u l=1u
 xouter mid enable vbias vss sg13_hv_nmos w=10u l=0.45u
 xinner hold sample mid vss sg13_hv_nmos w=4u l=0.45u
 
-* hold: capacitors, 1 pF and 10 pF
+* hold: capacitors, 1 pF and two plates of 5 pF
 xcmid mid vss cap_cmim w=25.8u l=25.8u
-xchold hold vss cap_cmim w=81.6u l=81.6u
+xchold_a hold vss cap_cmim w=57.68u l=57.68u
+xchold_b hold vss cap_cmim w=57.68u l=57.68u
 
 * hold: mid to vdd while enable and sample are low
 xpull_a pull enable vdd_hold vdd_hold sg13_hv_pmos w=0.5u l=1u
 xpull_b mid sample pull vdd_hold sg13_hv_pmos w=0.5u l=1u
 
 * hold: readout, one unit of the output diode, and its cascode
-xread cascode hold vss vss sg13_hv_nmos w=4u l=12.5u
+xread cascode hold vss vss sg13_hv_nmos w=8u l=25u
 xcascode iring vdd_hold cascode vss sg13_hv_nmos w=1u l=2u
 .ends tick_core
