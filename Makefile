@@ -38,11 +38,10 @@ offset-run: setup build
 # the drawn core from the kit's PCells, and its picture in the layout notes
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: build/gds/tick_core.gds
-
-build/gds/tick_core.gds: layout/tick_core.py
+# the layout is always drawn afresh, so a patched copy of the script never meets an older GDS
+layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core.py -rd out=$@
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core.py -rd out=build/gds/tick_core.gds
 
-layout-png: build/gds/tick_core.gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core_png.py -rd gds=$< -rd png=doc/tick_core.png
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core_png.py -rd gds=build/gds/tick_core.gds -rd png=doc/tick_core.png
