@@ -115,6 +115,12 @@ off current (pA), extracted       0.129     0.338     5.67
 off current (pA), schematic       0.087     0.271     5.25
 ================================  ========  ========  ========
 
+Most of the 1460 fF from vbias to vss is not wiring. The kit's Magic rules give every transistor's
+gate area 87 aF/um2 and its gate edge 45 aF/um to the substrate (allpoly holds the transistor
+types), about 1.08 pF for the 10332 um2 of diode and second device gates, on top of the gate
+capacitance of the model, which is near 47 pF there. The readout adds 20 fF to the hold node in the
+same way. The Metal2 tracks of vbias make up the rest.
+
 The schematic row is ``signoff sim signoff/core.toml bias_start --corner C --schematic`` on the same
 commit. The readout current is 0.5 % higher on the extracted core, because the 75 straight rppd
 segments have 0.7 % less effective length than the schematic's bent resistor.
