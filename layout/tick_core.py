@@ -58,6 +58,10 @@ GROUPS = [
 
 PORTS = ["vdd_bias", "vdd_hold", "vss", "enable", "sample", "vbias", "iring"]
 
+# the held node: its tracks and its column run between vss tracks, so that no other net couples
+# into it (mid steps to vdd after every refresh, vbias falls to vss)
+SHIELDED = "hold"
+
 # wiring: metal2 tracks run to metal3 columns, one a net, on the right
 TRACK = 0.3
 PITCH = 0.8
@@ -134,10 +138,23 @@ def row_width(units):
     return sum(unit_cell(kind, w, l).dbbox().width() + GAP for kind, w, l, _ in units) - GAP
 
 
+def shielded(nets, outward):
+    """Track order from the row outwards; the shielded net goes outermost, between two vss tracks."""
+    if SHIELDED not in nets:
+        return nets
+    rest = [net for net in nets if net not in (SHIELDED, "vss")]
+    return rest + ["vss", SHIELDED, "vss"] if outward else ["vss", SHIELDED, "vss"] + rest
+
+
 def mos_row(x0, y0, units):
     """One row of units: source and drain tracks below, gate tracks above. Returns the row's top and right edge."""
-    sd_nets = sorted({net for *_, (d, g, s) in units for net in (d, s)})
-    gate_nets = sorted({g for *_, (d, g, s) in units})
+    sd_nets = shielded(sorted({net for *_, (d, g, s) in units for net in (d, s)}), False)
+    gate_nets = shielded(sorted({g for *_, (d, g, s) in units}), True)
+    if SHIELDED in sd_nets:
+        track("vss", y0, x0 - 0.3)
+    if SHIELDED in gate_nets:
+        height = max(w for _, w, _, _ in units)
+        track("vss", y0 + len(sd_nets) * PITCH + 0.8 + height + 0.8 + (len(gate_nets) - 1) * PITCH, x0 - 0.3)
     active = y0 + len(sd_nets) * PITCH + 0.8
     height = max(w for _, w, _, _ in units)
     x, spans = x0, {}
@@ -147,7 +164,7 @@ def mos_row(x0, y0, units):
         strips = boxes(cell, (8, 2))
         poly = boxes(cell, (5, 0))[0]
         for strip, net in ((strips[0], s), (strips[-1], d)):
-            ty = y0 + sd_nets.index(net) * PITCH
+            ty = y0 + (len(sd_nets) - 1 - sd_nets[::-1].index(net)) * PITCH
             cx = x + strip.center().x
             shape("m1", cx - 0.08, ty, cx + 0.08, active + strip.bottom + 0.1)
             via("Metal1", "Metal2", cx, ty)
@@ -301,32 +318,35 @@ def resistors(x0, y0):
     return base + max(l for _, _, l in segments) + 1.0, x
 
 
-# capacitors over the resistor array; top plates reach metal2 landings above them
+# capacitors over the resistor array; top plates reach metal2 landings above them, the held
+# plates' landings lowest, between the shield and the bottom plates' own landing
 def capacitors(x0, top_edge, y_landing):
-    x, landings = x0, 0
+    x, places = x0, []
     for name, side, copies, net in CAPACITORS:
         for copy in range(copies):
             place(pcell("cmim", w=um(side), l=um(side)), x, top_edge - side)
-            cx = x + side / 2
-            ly = y_landing + landings * PITCH
-            landings += 1
+            places.append((x + side / 2, net))
+            x += side + 3.0
+    left, right = x0 - 0.6, x - 3.0 + 0.6
+    order = [cx for cx, net in places if net == SHIELDED]
+    order += ["plane"] + [cx for cx, net in places if net != SHIELDED]
+    track("vss", y_landing, left + 0.2)
+    nets = dict(places)
+    for slot, cx in enumerate(order, start=1):
+        ly = y_landing + slot * PITCH
+        shape("m3", (left + 0.5 if cx == "plane" else cx) - 0.25, ly - 0.25, (left + 0.5 if cx == "plane" else cx) + 0.25, ly + 0.25)
+        shape("m4", (left + 0.5 if cx == "plane" else cx) - 0.25, ly - 0.25, (left + 0.5 if cx == "plane" else cx) + 0.25, ly + 0.25)
+        if cx == "plane":
+            # bottom plates joined by a strap along their top edges; a wider plane would need slits
+            shape("m5", left, top_edge - 1.4, right, top_edge + 0.6)
+            shape("m5", left + 0.2, top_edge, left + 0.8, ly + 0.3)
+            via("Metal2", "Metal5", left + 0.5, ly)
+            track("vss", ly, left + 0.2)
+        else:
             shape("tm1", cx - 1.0, top_edge - 2.0, cx + 1.0, ly)
             via("Metal2", "TopMetal1", cx, ly)
-            shape("m3", cx - 0.25, ly - 0.25, cx + 0.25, ly + 0.25)
-            shape("m4", cx - 0.25, ly - 0.25, cx + 0.25, ly + 0.25)
-            track(net, ly, cx - 0.3)
-            x += side + 3.0
-
-    # bottom plates joined by a strap along their top edges; a wider plane would need slits
-    left, right = x0 - 0.6, x - 3.0 + 0.6
-    shape("m5", left, top_edge - 1.4, right, top_edge + 0.6)
-    ly = y_landing + landings * PITCH
-    shape("m5", left + 0.2, top_edge, left + 0.8, ly + 0.3)
-    via("Metal2", "Metal5", left + 0.5, ly)
-    shape("m3", left + 0.25, ly - 0.25, left + 0.75, ly + 0.25)
-    shape("m4", left + 0.25, ly - 0.25, left + 0.75, ly + 0.25)
-    track("vss", ly, left + 0.2)
-    return ly
+            track(nets[cx], ly, cx - 0.3)
+    return y_landing + len(order) * PITCH
 
 
 # floorplan: the resistor array with the capacitors over it, the small devices beside it, the
@@ -343,14 +363,19 @@ right = max(right, edge)
 if left_over := [name for name, units in pools.items() if units]:
     raise RuntimeError(f"units not placed: {', '.join(left_over)}")
 
-# columns
-nets = sorted({net for net, _, _ in tracks}, key=lambda net: (net not in PORTS, net))
+# columns, the held node's last, between the vss column and a vss shield
+nets = sorted({net for net, _, _ in tracks} - {"vss", SHIELDED}, key=lambda net: (net not in PORTS, net))
+nets += ["vss", SHIELDED]
 columns = {net: right + 3.0 + n * COLUMN_PITCH for n, net in enumerate(nets)}
+shield = columns[SHIELDED] + COLUMN_PITCH
+lowest = min(ty for net, ty, _ in tracks if net == "vss")
 extent = {}
 for net, ty, left in tracks:
-    cx = columns[net]
+    cx = shield if (net, ty) == ("vss", lowest) else columns[net]
     shape("m2", left, ty - TRACK / 2, cx + 0.2, ty + TRACK / 2)
-    via("Metal2", "Metal3", cx, ty)
+    via("Metal2", "Metal3", columns[net], ty)
+    if cx == shield:
+        via("Metal2", "Metal3", shield, ty)
     low, high = extent.get(net, (ty, ty))
     extent[net] = (min(low, ty), max(high, ty))
 for net, (low, high) in extent.items():
@@ -358,5 +383,6 @@ for net, (low, high) in extent.items():
     shape("m3", cx - COLUMN / 2, low - 0.3, cx + COLUMN / 2, (y if net in PORTS else high) + 0.3)
     if net in PORTS:
         top.shapes(layout.layer(*LAYERS["m3_label"])).insert(pya.DText(net, pya.DTrans(cx, y)))
+shape("m3", shield - COLUMN / 2, lowest - 0.3, shield + COLUMN / 2, extent[SHIELDED][1] + 2.0)
 
 layout.write(out)
