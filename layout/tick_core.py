@@ -71,6 +71,7 @@ GAP = 1.0
 RING = 0.6
 MARGIN = 1.0
 RES_PITCH = 1.35
+PLATE_GAP = 12.0
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -323,6 +324,9 @@ def resistors(x0, y0):
 def capacitors(x0, top_edge, y_landing):
     x, places = x0, []
     for name, side, copies, net in CAPACITORS:
+        # top plates of different nets are kept apart, since the edges of TopMetal1 couple
+        if places and places[-1][1] != net:
+            x += PLATE_GAP - 3.0
         for copy in range(copies):
             place(pcell("cmim", w=um(side), l=um(side)), x, top_edge - side)
             places.append((x + side / 2, net))
