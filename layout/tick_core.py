@@ -62,6 +62,10 @@ PORTS = ["vdd_bias", "vdd_hold", "vss", "enable", "sample", "vbias", "iring"]
 # into it (mid steps to vdd after every refresh, vbias falls to vss)
 SHIELDED = "hold"
 
+# column order, left to right: the switched nets away from vbias, and the held node last
+COLUMNS = ["enable", "sample", "off", "nor_mid", "high_mid", "pull", "arm", "feed", "foot", "vdd_hold", "iring",
+           "cascode", "vdd_bias", "pgate", "source", "mid", "vbias", "vss", "hold"]
+
 # wiring: metal2 tracks run to metal3 columns, one a net, on the right
 TRACK = 0.3
 PITCH = 0.8
@@ -368,8 +372,9 @@ if left_over := [name for name, units in pools.items() if units]:
     raise RuntimeError(f"units not placed: {', '.join(left_over)}")
 
 # columns, the held node's last, between the vss column and a vss shield
-nets = sorted({net for net, _, _ in tracks} - {"vss", SHIELDED}, key=lambda net: (net not in PORTS, net))
-nets += ["vss", SHIELDED]
+nets = [net for net in COLUMNS if net in {net for net, _, _ in tracks}]
+if missing := {net for net, _, _ in tracks} - set(nets):
+    raise RuntimeError(f"no column for {', '.join(sorted(missing))}")
 columns = {net: right + 3.0 + n * COLUMN_PITCH for n, net in enumerate(nets)}
 shield = columns[SHIELDED] + COLUMN_PITCH
 lowest = min(ty for net, ty, _ in tracks if net == "vss")
