@@ -11,7 +11,7 @@ spice/tick_core.spice repeats the devices of tick_bias and tick_hold rather than
 so an inner net has one name in the schematic and in the extracted netlist (xcore.hold, xcore.pgate).
 signoff rewrites xcore.xhold.hold into the extracted xcore.xhold_hold only in plain decks. In a
 command bench that includes $SIGNOFF_NETLIST, v(xcore.xhold.hold) was not found on the extracted core
-(probe experiment on an instantiating copy of the schematic, ``signoff sim`` at typical), while
+(a probe deck on an instantiating copy of the schematic, ``signoff sim`` at typical), while
 v(xcore.hold) reads the held voltage in both. tests/test_core.py checks that tick_core.spice repeats
 both blocks with the same sizes and nets.
 
@@ -46,9 +46,10 @@ joins the last rppd segment to the first rhigh one (the tap). Both dummies have 
 The pitch is set by the SalBlock spacing (Sal.b, 0.42 um). LVS merges the series segments and
 compares them with the schematic's bent resistors within the tolerance that the bends allow.
 
-The hold capacitor (two 57.68 um plates), the 25.8 um plate of mid and the 8 um plate of arm lie over
-the resistor array on Metal5 and TopMetal1. A Metal5 strap along their upper edges joins the bottom
-plates to vss, and each top plate reaches a landing above the array through a TopMetal1 tab.
+The two 57.68 um plates of the hold, the 25.8 um plate of mid and the 8 um plate of arm lie over the
+resistor array and the small devices on Metal5 and TopMetal1. Plates of different nets are 12 um
+apart. A Metal5 strap along their upper edges joins the bottom plates to vss, and each top plate
+reaches a landing above the array through a TopMetal1 tab.
 
 The small devices are placed right of the resistor array in four tie rings: the NMOS switches, logic
 and cascode in a substrate ring; the hold pull-up in an n-well on vdd_hold; the bias logic and
@@ -64,6 +65,11 @@ Metal2 track a net. The source and drain strips of the PCells are extended down 
 dropped onto the track of their net by a via, and each gate is brought up in poly to a contact on
 the track of its net. Every track runs right to one Metal3 column for its net, beside the cell.
 Drawn so, a row can carry any mix of nets, and a wrong net in the tables shows up only in LVS.
+
+The hold node is shielded. In each row that holds it, its track is the outermost one, between two
+vss tracks, the landings of its plates lie between a vss track and the landing of the bottom plates,
+and its column is the last one, between the vss column and a vss shield column. The switched nets
+(enable, sample, off) have their columns at the far side from vbias.
 
 Matching
 --------
@@ -89,41 +95,44 @@ The matched array and the mirror each have their own guard ring.
 Results
 -------
 
-``signoff run signoff/core.toml --only drc,lvs,pex,spec,faults -j 2`` on commit 670be9b:
+``signoff run signoff/core.toml --only drc,lvs,pex,spec,faults -v -j 2`` on commit 7e12e92:
 
 ==================================  ==================================================
 Check                               Result
 ==================================  ==================================================
 drc                                 no violation (kit deck, one thread)
 lvs                                 29 devices and 7 ports match
-tick_core.area_um2                  69242 (336.8 um by 205.6 um)
-tick_core.wiring_fF                 4056, of which 1460 fF from vbias to vss
+tick_core.area_um2                  69988 (337.8 um by 207.2 um)
+tick_core.wiring_fF                 4136, of which 1481 fF from vbias to vss
 faults                              readout_gate_on_mid caught by lvs
 ==================================  ==================================================
 
-The bias_start row, judged on the extracted core alone with the ring's input (two diode-connected
-sg13_hv_pmos of 10 um by 20 um) as the load, benches/core_start.sp, same run:
+The bias_start row is judged on the extracted core alone, with the ring's input (two diode-connected
+sg13_hv_pmos of 10 um by 20 um) as the load, in benches/core_start.sp. The pedestal bench
+(benches/core_pedestal.sp, no row) opens the hold with sample and turns the bias off 0.5 ms later,
+when mid is pulled to vdd and vbias is clamped to vss, and prints the step of the held voltage. The
+extracted figures are from the run above and ``signoff sim signoff/core.toml pedestal --corner C``,
+the schematic ones from the same with --schematic, all on commit 7e12e92.
 
 ================================  ========  ========  ========
 Figure                            slow      typical   fast
 ================================  ========  ========  ========
-bias_start.error_pct, extracted   0.034     0.0017    0.00095
+bias_start.error_pct, extracted   0.0049    0.0020    0.00095
 bias_start.error_pct, schematic   0.0053    0.0001    0.00002
 readout (nA), extracted           0.2505    0.3090    0.4020
 readout (nA), schematic           0.2492    0.3075    0.4002
-off current (pA), extracted       0.129     0.338     5.67
-off current (pA), schematic       0.087     0.271     5.25
+pedestal.step_uv, extracted       -6.9      2.4       16.8
+pedestal.step_uv, schematic       -0.1      -0.1      0.1
 ================================  ========  ========  ========
 
-Most of the 1460 fF from vbias to vss is not wiring. The kit's Magic rules give every transistor's
+The readout current is 0.5 % higher on the extracted core, because the 75 straight rppd segments
+have 0.7 % less effective length than the schematic's bent resistor.
+
+Most of the 1481 fF from vbias to vss is not wiring. The kit's Magic rules give every transistor's
 gate area 87 aF/um2 and its gate edge 45 aF/um to the substrate (allpoly holds the transistor
 types), about 1.08 pF for the 10332 um2 of diode and second device gates, on top of the gate
 capacitance of the model, which is near 47 pF there. The readout adds 20 fF to the hold node in the
 same way. The Metal2 tracks of vbias make up the rest.
-
-The schematic row is ``signoff sim signoff/core.toml bias_start --corner C --schematic`` on the same
-commit. The readout current is 0.5 % higher on the extracted core, because the 75 straight rppd
-segments have 0.7 % less effective length than the schematic's bent resistor.
 
 Failures met
 ------------
@@ -146,15 +155,22 @@ NMOS far from a substrate tie
 Resistor pitch
   At 1.1 um, the segments broke Sal.b, EXTB.b, EXTB.c and pSD.b. The pitch is 1.35 um.
 
+Held node coupled to mid and vbias
+  With the tracks and columns in the order of their names, the hold track and column ran beside
+  those of mid, foot, iring and vbias, and the hold plate 3 um from the mid plate. Extracted, the
+  hold had 25.9 fF to mid and 16 fF to vbias, and the held voltage stepped by 1594 uV when enable
+  fell at typical (pedestal deck on the layout of commit 9c5ac35), about 4 % of the readout current.
+  The hold wiring is now shielded by vss, plates of different nets are 12 um apart, and the step is
+  2.4 uV.
+
 Drawn resistor floating at turn-on
   While the foot is open, the 78 segments float, and in the core start-up bench ngspice stopped
-  with a time step too small inside one segment at the turn-on. The bench sets rshunt to 1e18 ohm
-  (under 1 fA in all).
+  with a time step too small inside one segment at the turn-on. The benches of the drawn core set
+  rshunt to 1e18 ohm (under 1 fA in all).
 
 Operating point of the bias on the drawn core
   On the extracted core, the operating points of bias_loop and bias_tc at some corners and
-  temperatures fall into the loop's zero-current state (vbias 13 to 28 mV) after gmin and source
-  stepping fail, where the schematic converges. The schematic does the same once the output diode
-  or the second device is split into its drawn units, so it comes from the Newton path and not from
-  a layout fault. A nodeset on the resistor's source end (40 mV) brings bias_loop back at all three
-  corners.
+  temperatures fall into a state with vbias at 13 to 28 mV after gmin and source stepping fail and
+  ngspice's transient fallback ends. The schematic does the same once the output diode or the
+  second device is split into its drawn units, so it comes from the Newton path and not from a
+  layout fault. Which points fail changed with every nodeset and gmin tried.
