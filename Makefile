@@ -2,12 +2,12 @@
 PYTHON ?= python3
 CONFIG = signoff/timer.toml
 
-.PHONY: setup build rtl test timer signoff pending clean offset-run mismatch-corners crossings
+.PHONY: setup build rtl test timer signoff pending clean offset-run mismatch-corners crossings layout layout-png
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: rtl
+build: rtl layout
 
 rtl:
 	$(MAKE) -C rtl all
@@ -61,3 +61,14 @@ crossings: setup build
 		done; \
 		cat build/crossings/$$bench.txt; \
 	done
+
+# the drawn core from the kit's PCells, and its picture in the layout notes
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# the layout is always drawn afresh, so a patched copy of the script never meets an older GDS
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core.py -rd out=build/gds/tick_core.gds
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core_png.py -rd gds=build/gds/tick_core.gds -rd png=doc/tick_core.png
