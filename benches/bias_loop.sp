@@ -6,9 +6,10 @@ loop gain of the bias source at its operating point
 vsupply supply 0 {vdd}
 rsupply supply vdd 10k
 vm_bias vdd vdd_bias 0
-xbias vdd_bias 0 enable sample vbias tick_bias
-xhold vdd 0 vbias enable sample iring tick_hold
-xring iring iring vdd vdd sg13_lv_pmos w=1u l=10u
+xcore vdd_bias vdd 0 enable sample vbias iring tick_core
+* the ring's input mirror, two diode-connected units as in tick_ring
+xring_a iring iring vdd vdd sg13_hv_pmos w=10u l=20u
+xring_b iring iring vdd vdd sg13_hv_pmos w=10u l=20u
 
 venable enable_source 0 {vdd}
 renable enable_source enable_in 1k
@@ -20,7 +21,7 @@ xbuf_sample sample sample_in vdd 0 sg13g2_buf_1
 * a current i into vbias flows through the diode as i/(1-t) and comes back through each mirror
 * branch as t*i/(1-t), so the supply pin carries r = 2t/(1-t) times i and t = r/(2+r)
 iprobe 0 vbias dc 0 ac 1
-.nodeset v(vbias)=0.35 v(xbias.pgate)={vdd-0.6} v(xbias.arm)={vdd}
+.nodeset v(vbias)=0.35 v(xcore.pgate)={vdd-0.6} v(xcore.arm)={vdd}
 
 .control
 set num_threads=1

@@ -6,10 +6,11 @@ bias current against temperature, 0 to 70 C
 vsupply supply 0 {vdd}
 rsupply supply vdd 10k
 vm_bias vdd vdd_bias 0
-xbias vdd_bias 0 enable sample vbias tick_bias
-xhold vdd 0 vbias enable sample iring tick_hold
+xcore vdd_bias vdd 0 enable sample vbias iring tick_core
+* the ring's input mirror, two diode-connected units as in tick_ring, on its own meter
 vm_ring vdd vdd_ring 0
-xring iring iring vdd_ring vdd_ring sg13_lv_pmos w=1u l=10u
+xring_a iring iring vdd_ring vdd_ring sg13_hv_pmos w=10u l=20u
+xring_b iring iring vdd_ring vdd_ring sg13_hv_pmos w=10u l=20u
 
 venable enable_source 0 {vdd}
 renable enable_source enable_in 1k
@@ -18,7 +19,7 @@ rsample sample_source sample_in 1k
 xbuf_enable enable enable_in vdd 0 sg13g2_buf_1
 xbuf_sample sample sample_in vdd 0 sg13g2_buf_1
 
-.nodeset v(vbias)=0.35 v(xbias.pgate)={vdd-0.6} v(xbias.arm)={vdd}
+.nodeset v(vbias)=0.35 v(xcore.pgate)={vdd-0.6} v(xcore.arm)={vdd}
 
 .control
 set num_threads=1

@@ -8,10 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tick import bench, measure
 
 # replicas on a copy of the held voltage, outside the timer, with mid at vdd as the pull-up holds it;
-# they repeat the inner switch and readout sizes of tick_hold and must be kept equal to them
+# they repeat the inner switch and readout sizes of tick_core and must be kept equal to them
 REPLICAS = [
     "* held-node leakage replicas",
-    "ehold hold_copy 0 xtimer.xhold.hold 0 1",
+    "ehold hold_copy 0 xtimer.xcore.hold 0 1",
     "vreplica replica_supply 0 {vdd}",
     "* inner switch as placed: channel plus the junction on the hold side",
     "vm_inner hold_copy inner_source 0",
@@ -21,7 +21,7 @@ REPLICAS = [
     "xjunction_copy hold_copy 0 hold_copy junction_bulk sg13_hv_nmos w=4u l=0.45u",
     "* readout gate",
     "vm_gate hold_copy gate_copy 0",
-    "xread_copy replica_supply gate_copy 0 0 sg13_hv_nmos w=4u l=12.5u",
+    "xread_copy replica_supply gate_copy 0 0 sg13_hv_nmos w=8u l=25u",
 ]
 LEAKS = ("i(vm_inner)", "i(vm_junction)", "i(vm_gate)")
 
@@ -37,7 +37,7 @@ def main():
     stop = bench.run_length(code, centre_period, 106, RELEASE)
     data = bench.run_timer(corner, "hold", code, corner.temp, corner.vdd, stop, release=RELEASE,
                            abstol=1e-16, extra_lines=REPLICAS,
-                           extra_saves=LEAKS + ("v(xtimer.xhold.hold)",))
+                           extra_saves=LEAKS + ("v(xtimer.xcore.hold)",))
     time = data["time"]
     refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, RELEASE)
     if not refreshes:
@@ -59,7 +59,7 @@ def main():
 
     # positive leakage discharges the hold
     start, end = held[0] + 1e-3, refresh
-    hold_voltage = data["v(xtimer.xhold.hold)"]
+    hold_voltage = data["v(xtimer.xcore.hold)"]
     change = hold_voltage[time <= end][-1] - hold_voltage[time >= start][0]
     switch_total = measure.window_average(time, data["i(vm_inner)"], start, end)
     junction = 0.5 * measure.window_average(time, data["i(vm_junction)"], start, end)

@@ -28,7 +28,7 @@ def main():
     levels = set()
     for key, kick in KICKS.items():
         data = bench.run_timer(corner, f"reset_{key}", code, corner.temp, corner.vdd, STOP,
-                               release=PULSE, kick=kick, extra_saves=("v(xtimer.xhold.hold)",))
+                               release=PULSE, kick=kick, extra_saves=("v(xtimer.xcore.hold)",))
         time = data["time"]
         level = int(np.interp(PULSE, time, data["v(xtimer.clock)"]) > corner.vdd / 2)
         levels.add(level)
@@ -40,7 +40,7 @@ def main():
         ticks = ticks[ticks > falls[0]]
         if ticks.size < 3:
             raise bench.BenchError(f"only {ticks.size} tick edges after tracking in reset_{key}")
-        held = np.interp(falls[0] + 1e-3, time, data["v(xtimer.xhold.hold)"])
+        held = np.interp(falls[0] + 1e-3, time, data["v(xtimer.xcore.hold)"])
         bench.emit(f"clock_at_release_{key}", level)
         bench.emit(f"tracking_ms_{key}", (falls[0] - PULSE) * 1e3)
         bench.emit(f"held_v_{key}", held)

@@ -9,8 +9,7 @@ vtrack track_source 0 pwl(0 0 10u {vdd})
 rtrack track_source track 10k
 xbuf_enable enable track vdd 0 sg13g2_buf_1
 xbuf_sample sample track vdd 0 sg13g2_buf_1
-xbias vdd 0 enable sample vbias tick_bias
-xhold vdd 0 vbias enable sample iring tick_hold
+xcore vdd vdd 0 enable sample vbias iring tick_core
 
 * ring at trim code 13 (trim0, trim2, trim3 high)
 xring vdd 0 iring ring load0 load1 load2 irestore tick_ring

@@ -2,8 +2,7 @@
 .subckt tick_timer vdd_bias vdd_hold vdd_ring vdd_restore vdd_logic vss rst_n
 + trim0 trim1 trim2 trim3 trim4 tick
 
-xbias vdd_bias vss enable sample vbias tick_bias
-xhold vdd_hold vss vbias enable sample iring tick_hold
+xcore vdd_bias vdd_hold vss enable sample vbias iring tick_core
 xring vdd_ring vss iring ring load0 load1 load2 irestore tick_ring
 
 * one third of the trim bank on each ring node
@@ -14,7 +13,7 @@ xtrim2 load2 vss trim0 trim1 trim2 trim3 trim4 tick_trim
 xrestore vdd_restore vss ring irestore clock tick_restore
 xlogic vdd_logic vss clock rst_n enable sample tick tick_logic
 
-* estimated wire loads between blocks
+* estimated wire loads between blocks; the core's own wiring comes from its extraction
 * enable and sample cross from the logic to the core, about 100 um each
 xwire_enable enable vss cparasitic c=10f
 xwire_sample sample vss cparasitic c=10f

@@ -1,44 +1,0 @@
-bias start-up from the off state, hold tracking from 0 V
-
-* gmin at its default adds tens of picoamps to nodes that carry femtoamps, so it is lowered
-.options method=gear reltol=1e-4 abstol=1e-15 gmin=1e-16
-
-* supply through 10 kohm, with a meter on the bias block
-vsupply supply 0 {vdd}
-rsupply supply vdd 10k
-vm_bias vdd vdd_bias 0
-
-xbias vdd_bias 0 enable sample vbias tick_bias
-xhold vdd 0 vbias enable sample iring tick_hold
-
-* ring input stand-in on its own meter
-vm_ring vdd vdd_ring 0
-xring iring iring vdd_ring vdd_ring sg13_lv_pmos w=1u l=10u
-
-* enable and sample rise together, the reset-tracking case
-venable enable_source 0 pulse(0 {vdd} 100u 1n 1n 20m 40m)
-renable enable_source enable_in 1k
-vsample sample_source 0 pulse(0 {vdd} 100u 1n 1n 20m 40m)
-rsample sample_source sample_in 1k
-xbuf_enable enable enable_in vdd 0 sg13g2_buf_1
-xbuf_sample sample sample_in vdd 0 sg13g2_buf_1
-
-.ic v(xhold.hold)=0
-
-.control
-set num_threads=1
-save i(vm_ring) i(vm_bias)
-tran 1u 8.1m 0 10u
-
-meas tran off_current find i(vm_bias) at=90u
-meas tran i_start find i(vm_ring) at=2.1m
-meas tran i_settled avg i(vm_ring) from=7.6m to=8.1m
-
-let error_pct = 100*abs(i_start/i_settled - 1)
-let readout_na = 1e9*i_settled
-let off_pa = 1e12*off_current
-echo "error_pct = $&error_pct"
-echo "readout_na = $&readout_na"
-echo "off_pa = $&off_pa"
-.endc
-.end
