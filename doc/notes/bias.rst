@@ -1,7 +1,7 @@
-tick_bias design notes
-======================
+Bias source design notes
+========================
 
-tick_bias is a weak-inversion beta multiplier. The diode-connected sg13_hv output device (32 units of
+The bias source, one half of tick_core, is a weak-inversion beta multiplier. The diode-connected sg13_hv output device (32 units of
 8 um by 25 um) carries the bias current and its gate is the vbias port. The second device has
 K = 6 times its width over length and sits on a 4.3 Mohm series resistor of rppd and rhigh (rhigh about
 10 %). An sg13_hv PMOS mirror of 20 um by 20 um devices closes the loop. The block is on while enable
@@ -21,7 +21,7 @@ xp1, xp2   20 um by 20 um each                 400 each    0.23 each
 xrppd      0.5 um by 100 um, 74 bends          3750        (rppd body)
 =========  ==================================  ==========  ===========================
 
-The readout in tick_hold is one more unit of xm1 (200 um2, 0.5 mV). The sigmas follow from the
+The readout in the hold is one more unit of xm1 (200 um2, 0.5 mV). The sigmas follow from the
 kit's mismatch model, 7 mV um for sg13_hv NMOS and 4.5 mV um for PMOS over the root of the area.
 
 Mismatch
@@ -38,7 +38,7 @@ xp1 (mirror output)            +3.86 %
 xp2 (mirror diode)             -3.75 %
 xm1 (output diode)             +4.64 %
 xm2 (second device)            -1.74 %
-readout in tick_hold           -2.77 %
+readout in the hold            -2.77 %
 =============================  ================
 
 With the sizes above, the readout current has a sigma of 1.9 % by this budget (readout 1.37 %,
@@ -131,3 +131,16 @@ Output device length and TC(I)
   Doubling the length of the output unit raised TC(I) by 210 to 240 ppm/K over the three corners,
   because the second device stayed at 8 um. The ring was left as it is, and the tempco rows of the
   whole timer judge the result.
+
+Operating point of the extracted core at slow
+  On the extracted core the resistor is 80 segments in series. At slow, gmin stepping and source
+  stepping both failed with a singular matrix at a node between two rppd segments, and ngspice fell
+  back to a transient operating point that stopped part way up the start-up (vbias 11 mV, a supply
+  current of 5.3 nA). The AC loop gain printed from that point was -9.45 dB and met the row, so
+  the failure was silent (bias_loop at slow on commit 2d2a7b3). Looser abstol, gmin up to 1e-12,
+  more stepping and node sets on vbias, the mirror gate, arm, the resistor ends and off gave the same
+  point (scratch copies of the deck). bias_loop and bias_tc now reach the operating point by a
+  start-up in time from the off state. bias_loop takes the gain from the settled supply current after
+  current steps of +0.1 nA and -0.1 nA into vbias, and prints how far it was from settled.
+  The gain is -8.31, -8.33 and -8.36 dB at slow, typical and fast (bias_loop on commit 3ca7524),
+  which agrees with the AC result on the schematic within 0.01 dB.

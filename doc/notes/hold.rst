@@ -1,12 +1,12 @@
-tick_hold design notes
-======================
+Hold design notes
+=================
 
-The bias voltage is sampled through two stacked sg13_hv NMOS switches onto a 1 pF intermediate node
+The hold is the other half of tick_core. The bias voltage is sampled through two stacked sg13_hv NMOS switches onto a 1 pF intermediate node
 (mid) and a 10 pF hold node, both cap_cmim. The hold is two plates of 57.68 um by 57.68 um (3327 um2
 each, 5.000 pF each from the kit model's area and fringe terms), because the kit's DRC deck allows
 at most 5625 um2 for one MIM device (rule MIM.g). The outer switch closes with enable and the inner
 one with sample, so mid has followed vbias for half a ring period before the hold is connected. The
-held gate drives one sg13_hv readout unit matched to the output device of tick_bias (the same 8 um
+held gate drives one sg13_hv readout unit matched to the output device of the bias source (the same 8 um
 by 25 um unit, 1 of 32), so the ring receives about 0.31 nA at typical. The readout drain is
 cascoded by an sg13_hv NMOS with its gate on vdd, and the cascode drain is the iring pin. The
 readout current changed by at most 0.25 % for an iring voltage from 0.30 V to 1.08 V at the three
@@ -97,5 +97,5 @@ Hold capacitor over the largest MIM
 Readout mismatch
   The 4 um by 12.5 um readout unit has a threshold sigma of about 1 mV against the output device,
   2.8 % of the ring current, which with the rest of the bias loop gave a 5.0 % sigma over the ten
-  draws at typical. The unit of both is now 8 um by 25 um (0.5 mV, 1.4 %), and the tick_bias notes
+  draws at typical. The unit of both is now 8 um by 25 um (0.5 mV, 1.4 %), and the bias source notes
   give the budget.

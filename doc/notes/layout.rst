@@ -1,19 +1,18 @@
 tick_core layout notes
 ======================
 
-tick_bias and tick_hold are drawn as one cell, tick_core, by layout/tick_core.py. The script places
+The bias source and the hold are drawn as one cell, tick_core, by layout/tick_core.py. The script places
 the kit's PCells from the SG13_dev library (nmosHV, pmosHV, rppd, rhigh, cmim and via_stack) and
 draws the wires and ties with plain shapes. ``make layout`` writes build/gds/tick_core.gds, which is
 never committed. Every size is in the tables at the top of the script and must agree with
 spice/tick_core.spice, which LVS checks.
 
-spice/tick_core.spice repeats the devices of tick_bias and tick_hold rather than instantiating them,
-so an inner net has one name in the schematic and in the extracted netlist (xcore.hold, xcore.pgate).
-signoff rewrites xcore.xhold.hold into the extracted xcore.xhold_hold only in plain decks. In a
-command bench that includes $SIGNOFF_NETLIST, v(xcore.xhold.hold) was not found on the extracted core
-(a probe deck on an instantiating copy of the schematic, ``signoff sim`` at typical), while
-v(xcore.hold) reads the held voltage in both. tests/test_core.py checks that tick_core.spice repeats
-both blocks with the same sizes and nets.
+spice/tick_core.spice holds the devices of both blocks in one subcircuit, so an inner net has one
+name in the schematic and in the extracted netlist (xcore.hold, xcore.pgate). signoff rewrites
+xcore.xhold.hold into the extracted xcore.xhold_hold only in plain decks. In a command bench that
+includes $SIGNOFF_NETLIST, v(xcore.xhold.hold) was not found on the extracted core (a probe deck on
+an instantiating copy of the schematic, ``signoff sim`` at typical), while v(xcore.hold) reads the
+held voltage in both.
 
 .. image:: ../tick_core.png
 
