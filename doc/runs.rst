@@ -137,6 +137,34 @@ The cosim bench (restorer and sequencer on a 1 ms triangle, at each corner) coun
 per tick and 100 per refresh, and ended tracking on the second rising clock edge after reset for a
 release with the clock low and with it high.
 
+Crossings
+---------
+
+``make crossings`` (outside CI, commit 2019296) runs the shortest bench of each block at the
+crossings that the specification's ranges allow: slow and cold at 1.32 V, fast and hot at 1.08 V,
+and each transistor corner against the other passive corner (slow_bcs is ss at 1.08 V and 0 C with
+R and C best case, fast_wcs is ff at 1.32 V and 70 C with R and C worst case, benches/crossings.toml).
+ring_line sweeps 1.08 and 1.32 V itself, so for the supply crossings it runs at the plain slow and
+fast corners. The bias benches simulate the extracted core.
+
+==========================================  ============  ============  ============  ============
+Figure                                      slow, 1.32 V  fast, 1.08 V  slow_bcs      fast_wcs
+==========================================  ============  ============  ============  ============
+bias_loop.gain_db                           -8.32         -8.35         -8.31         -8.37
+bias_start.error_pct                        0.0016        0.0009        0.0003        0.0016
+ring_line change 1.08 to 1.32 V (%)         0.254         0.154         0.238         0.164
+ring_trim range, code 31 / code 0           1.847         1.803         1.777         1.872
+ring_trim monotonic over 32 codes           yes           yes           yes           yes
+restore thresholds rising / falling (V)     0.381/0.353   0.156/0.119   0.381/0.357   0.157/0.115
+restore clock edge (ns)                     0.42          0.46          1.27          0.29
+restore idle current low / high (nA)        0.11/0.16     2.48/1.12     0.11/0.13     3.10/1.83
+==========================================  ============  ============  ============  ============
+
+Every block works at every crossing and no row is missed, so no case was added to the project's own
+configuration. The restore bench at slow and 1.32 V first left its latch high after a failed
+operating point, so that the first clock edge was a fall; the bench now starts the latch low (a bench
+fault, not a block fault).
+
 Mismatch
 --------
 
