@@ -66,9 +66,12 @@ crossings: setup build
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # the layout is always drawn afresh, so a patched copy of the script never meets an older GDS
+# the whole-timer benches simulate the extraction with parallel units merged
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core.py -rd out=build/gds/tick_core.gds
+	signoff extract signoff/core.toml tick_core
+	$(PYTHON) -m tick.reduce build/extracted/tick_core.spice build/extracted/tick_core_merged.spice
 
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core_png.py -rd gds=build/gds/tick_core.gds -rd png=doc/tick_core.png
