@@ -28,6 +28,11 @@ LEAKS = ("i(vm_inner)", "i(vm_junction)", "i(vm_gate)")
 # the ring takes up to about 25 ms to settle after power-up, so reset tracks until it has
 RELEASE = 40e-3
 
+# the pedestal is read from just before sample falls to when mid, pulled to vdd, has settled; the
+# hold change and leakage run from there to the last tick rise before enable rises for the refresh
+BEFORE_OPENING = 20e-6
+AFTER_OPENING = 1e-3
+
 
 def main():
     corner = bench.corner_from_env()
@@ -44,26 +49,34 @@ def main():
         raise bench.BenchError(f"no sequenced refresh by {stop:g} s")
     refresh = refreshes[0][0]
 
-    # the tick rising edge that ends the reset tracking opens the hold switch
+    # tracking ends when sample falls one ring period after a tick rise, so the hold's periods
+    # start at the next tick rise
+    openings = measure.crossings(time, data["v(xtimer.sample)"], corner.vdd / 2, "fall")
+    openings = openings[(openings > RELEASE) & (openings < refresh)]
+    if not openings.size:
+        raise bench.BenchError("sample never fell after reset")
+    opening = openings[0]
     ticks = bench.tick_rises(data, corner.vdd)
-    held = ticks[(ticks > RELEASE) & (ticks < refresh)]
+    held = ticks[(ticks > opening) & (ticks < refresh)]
     if held.size < 10:
         raise bench.BenchError(f"only {held.size} tick edges in the hold")
-    first = held[1] - held[0]
-    last = held[-1] - held[-2]
+    first, last = measure.first_and_last_period(held, opening, refresh)
     drift = measure.error_pct(last, first)
+    bench.emit("opening_ms", opening * 1e3)
     bench.emit("period_first_ms", first * 1e3)
     bench.emit("period_last_ms", last * 1e3)
     bench.emit("drift_signed_pct", drift)
     bench.emit("drift_pct", abs(drift))
 
     # positive leakage discharges the hold
-    start, end = held[0] + 1e-3, refresh
     hold_voltage = data["v(xtimer.xcore.hold)"]
-    change = hold_voltage[time <= end][-1] - hold_voltage[time >= start][0]
+    start, end = opening + AFTER_OPENING, held[-1]
+    pedestal = measure.change_between(time, hold_voltage, opening - BEFORE_OPENING, start)
+    change = measure.change_between(time, hold_voltage, start, end)
     switch_total = measure.window_average(time, data["i(vm_inner)"], start, end)
     junction = 0.5 * measure.window_average(time, data["i(vm_junction)"], start, end)
     gate = measure.window_average(time, data["i(vm_gate)"], start, end)
+    bench.emit("pedestal_mv", pedestal * 1e3)
     bench.emit("hold_change_mv", change * 1e3)
     bench.emit("leak_switch_fa", (switch_total - junction) * 1e15)
     bench.emit("leak_junction_fa", junction * 1e15)

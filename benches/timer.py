@@ -31,6 +31,12 @@ def main():
     bench.emit("tick_period_ms", period * 1e3)
     bench.emit("tick_error_pct", measure.error_pct(period, bench.TARGET_PERIOD))
 
+    # the trim, tempco and line benches read the bias held after reset tracking, as here before the
+    # first sequenced refresh
+    held = bench.held_period_in_run(ticks, bench.trimmed_longest(code, centre_period), "timer")
+    bench.emit("held_period_ms", held * 1e3)
+    bench.emit("refresh_vs_held_pct", measure.error_pct(period, held))
+
     clocks = measure.crossings(time, data["v(xtimer.clock)"], corner.vdd / 2, "rise")
     inside = ticks[(ticks > first_end) & (ticks < second_start)]
     per_tick = [((clocks > a) & (clocks <= b)).sum() for a, b in zip(inside[:-1], inside[1:])]

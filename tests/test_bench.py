@@ -1,3 +1,5 @@
+import pytest
+
 from tick import bench
 
 CLEAN = """Circuit: * whole timer
@@ -30,7 +32,47 @@ def test_other_errors_void_the_run_without_a_retry():
     assert bad and not too_small
 
 
-def test_solver_settings():
-    assert "xtrtol=2" in bench.solver_options()
-    careful = bench.solver_options(1e-16, careful=True)
-    assert "xtrtol" not in careful and "abstol=1e-16" in careful and "chgtol=1e-18" in careful
+def test_time_reversal_is_a_solver_stop():
+    text = CLEAN + "Error: time reversal (0.3012->0.3011) in Icarus Shim VPI!\n"
+    bad, solver_stop = bench.log_failures(text)
+    assert solver_stop and len(bad) == 1
+
+
+def test_solver_steps_tighten_to_the_careful_settings():
+    first, last = bench.solver_options(), bench.solver_options(1e-16, len(bench.SOLVER_STEPS) - 1)
+    assert "xtrtol=4" in first and "chgtol=1e-17" in first
+    assert "xtrtol" not in last and "abstol=1e-16" in last and "chgtol=1e-18" in last
+    with pytest.raises(bench.BenchError):
+        bench.solver_options(step=len(bench.SOLVER_STEPS))
+
+
+def test_run_timer_steps_down_after_a_solver_stop(monkeypatch, tmp_path, capsys):
+    data = tmp_path / "run.txt"
+    data.write_text(" time v(tick)\n 0 0\n 1e-3 1.2\n")
+    tried = []
+
+    def deck(corner, name, code, temp, vdd, stop, options):
+        return options, ["v(tick)"]
+
+    def run(corner, name, text):
+        tried.append(text)
+        if len(tried) < 3:
+            raise bench.SolverStop("stopped")
+        return data
+
+    monkeypatch.setattr(bench, "timer_deck", deck)
+    monkeypatch.setattr(bench, "run_deck", run)
+    result = bench.run_timer(None, "held", 13, 27.0, 1.2, 1e-3)
+    assert tried == [bench.solver_options(step=step) for step in range(3)]
+    assert result["v(tick)"][-1] == 1.2
+    assert "retried_held = 2" in capsys.readouterr().out
+
+
+def test_run_timer_fails_when_the_careful_settings_stop(monkeypatch):
+    def run(corner, name, text):
+        raise bench.SolverStop("stopped")
+
+    monkeypatch.setattr(bench, "timer_deck", lambda *args, options: (options, ["v(tick)"]))
+    monkeypatch.setattr(bench, "run_deck", run)
+    with pytest.raises(bench.SolverStop):
+        bench.run_timer(None, "held", 13, 27.0, 1.2, 1e-3)

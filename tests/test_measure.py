@@ -77,6 +77,40 @@ def test_settled_period_refuses_edges_out_of_order():
         measure.settled_period([0.0, 0.02, 0.01], -1.0, 0.05)
 
 
+def test_first_and_last_period_in_the_window():
+    # a 7 ms period before the window, then 9 and 11 ms: the window's own first and last, in order
+    edges = [0.0, 0.007, 0.016, 0.027]
+    assert measure.first_and_last_period(edges, 0.005, 0.03) == (pytest.approx(9e-3), pytest.approx(11e-3))
+    assert measure.first_and_last_period(edges, -1.0, 0.02) == (pytest.approx(7e-3), pytest.approx(9e-3))
+
+
+def test_first_and_last_period_needs_three_edges_in_order():
+    with pytest.raises(measure.MeasureError):
+        measure.first_and_last_period([0.0, 0.007, 0.016, 0.027], 0.01, 0.03)
+    with pytest.raises(measure.MeasureError):
+        measure.first_and_last_period([0.0, 0.02, 0.01], -1.0, 1.0)
+
+
+def test_change_across_an_opening():
+    # 0.5 V falling by 0.4 mV at 43 ms, then rising by 1 mV/s
+    time = np.array([0.0, 0.043, 0.0430001, 0.3])
+    value = np.array([0.5, 0.5, 0.4996, 0.4996 + 0.2569999e-3])
+    step = measure.change_between(time, value, 0.043 - 20e-6, 0.044)
+    assert step == pytest.approx(-0.399e-3, abs=2e-6)
+    assert measure.change_between(time, -value, 0.043 - 20e-6, 0.044) == pytest.approx(-step)
+    assert measure.change_between(time, value, 0.044, 0.3) == pytest.approx(0.256e-3, abs=2e-6)
+
+
+def test_change_between_refuses_bad_windows():
+    time = np.array([0.0, 1.0])
+    value = np.array([0.0, 1.0])
+    for start, stop in ((-0.1, 0.5), (0.5, 1.1), (0.5, 0.5), (0.6, 0.4)):
+        with pytest.raises(measure.MeasureError):
+            measure.change_between(time, value, start, stop)
+    with pytest.raises(measure.MeasureError):
+        measure.change_between(time, value[:1], 0.2, 0.5)
+
+
 def test_error_sign():
     assert measure.error_pct(10.2e-3, 10e-3) == pytest.approx(2.0)
     assert measure.error_pct(9.8e-3, 10e-3) == pytest.approx(-2.0)

@@ -11,7 +11,7 @@ import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
-from tick import measure, runcache, trim
+from tick import measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_PERIOD = 10e-3
@@ -19,12 +19,14 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 SUPPLIES = ("bias", "hold", "ring", "restore", "logic")
 RELEASE = 2e-3
-# the third whole tick period after reset is within 0.003 % of the settled one at typical and slow
-# (trim at typical and slow), about 20 ms after reset; a held period is read from the last two whole
-# tick periods after that
-SETTLE = 22e-3
+# the ring starts about 4 ms after reset and its first tick period is short. At typical and code 13
+# the third whole period after that is still 0.07 % long and the fourth is settled, 40 ms after
+# reset, so with 22 ms here every trimmed run at typical needed its longer repeat
+SETTLE = 30e-3
 # the last two whole periods must agree this closely, or the run is made longer once
 SETTLED_PCT = 0.05
+# whole periods of the longest expected length after settling: the first run, and the longer one
+HELD_PERIODS = (2.2, 4.4)
 # the longest tick period expected at the centre trim code: slow corner 10.8 ms with 20 % for mismatch
 CENTRE_PERIOD_MAX = 13e-3
 # room on the trimmed period for the corner's temperature and supply
@@ -97,9 +99,13 @@ def code_bits(code):
 # "timestep too small" at the restorer's first trip (on a copy with the sequencer and bridges replaced
 # by fixed logic levels, ngspice named the supply node), so a run that ends so is repeated once with
 # the careful settings, and the bench prints that it was.
-def solver_options(abstol=1e-15, careful=False):
-    chgtol, xtrtol = ("1e-18", "") if careful else ("1e-17", " xtrtol=2")
-    return f"method=gear reltol=1e-4 abstol={abstol:g} chgtol={chgtol} gmin=1e-16{xtrtol}"
+SOLVER_STEPS = ("chgtol=1e-17 xtrtol=4", "chgtol=1e-17 xtrtol=2", "chgtol=1e-18")
+
+
+def solver_options(abstol=1e-15, step=0):
+    if not 0 <= step < len(SOLVER_STEPS):
+        raise BenchError(f"no solver step {step}")
+    return f"method=gear reltol=1e-4 abstol={abstol:g} gmin=1e-16 {SOLVER_STEPS[step]}"
 
 
 # the three ring nodes start equal and the ring would sit at its balance point; one node's capacitor
@@ -180,19 +186,26 @@ def link_sequencer(folder):
         link.symlink_to(built)
 
 
-class TimestepTooSmall(BenchError):
+class SolverStop(BenchError):
     pass
 
 
+# the Icarus shim cannot step back, so a time point that the analog solver rejects after the
+# sequencer has moved on stops the run with "time reversal"; it is retried like "timestep too small"
+SOLVER_STOPS = ("timestep too small", "time reversal")
+
+
 def log_failures(log_text):
-    """The lines of an ngspice log that void a run, and whether one of them is "timestep too small"."""
+    """The lines of an ngspice log that void a run, and whether one of them is a solver stop that a
+    run with tighter settings may pass."""
     bad = []
     for line in log_text.splitlines():
         lowered = line.lower()
         if (("error" in lowered and "errors" not in lowered) or "unable to open" in lowered
-                or "mismatched xspice/co-simulator" in lowered or "timestep too small" in lowered):
+                or "mismatched xspice/co-simulator" in lowered
+                or any(stop in lowered for stop in SOLVER_STOPS)):
             bad.append(line.strip())
-    return bad, any("timestep too small" in line.lower() for line in bad)
+    return bad, any(stop in line.lower() for line in bad for stop in SOLVER_STOPS)
 
 
 def run_deck(corner, name, text):
@@ -205,43 +218,32 @@ def run_deck(corner, name, text):
                             stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     if not log.is_file():
         raise BenchError(f"ngspice wrote no log for {deck.name} (exit {result.returncode})")
-    bad, too_small = log_failures(log.read_text(errors="replace"))
+    bad, solver_stop = log_failures(log.read_text(errors="replace"))
     if result.returncode != 0 or bad:
-        kind = TimestepTooSmall if too_small else BenchError
+        kind = SolverStop if solver_stop else BenchError
         raise kind(f"ngspice failed on {deck.name} (exit {result.returncode}): {' | '.join(bad[:3])}")
     return corner.folder / f"{name}.txt"
 
 
 def run_timer(corner, name, code, temp, vdd, stop, abstol=1e-15, **deck_options):
-    """One whole-timer run; a run that ends in "timestep too small" is repeated once with the careful
-    solver settings, and the bench prints retried_NAME = 1."""
-    try:
-        text, vectors = timer_deck(corner, name, code, temp, vdd, stop, options=solver_options(abstol),
-                                   **deck_options)
-        data = run_deck(corner, name, text)
-    except TimestepTooSmall:
-        emit(f"retried_{name}", 1)
+    """One whole-timer run; a run that ends in a solver stop is repeated with the next, tighter
+    solver settings, and the bench prints retried_NAME = the number of repeats."""
+    for step in range(len(SOLVER_STEPS)):
         text, vectors = timer_deck(corner, name, code, temp, vdd, stop,
-                                   options=solver_options(abstol, careful=True), **deck_options)
-        data = run_deck(corner, name, text)
-    return measure.read_wrdata(data, vectors)
+                                   options=solver_options(abstol, step), **deck_options)
+        try:
+            data = run_deck(corner, name, text)
+        except SolverStop:
+            if step == len(SOLVER_STEPS) - 1:
+                raise
+            continue
+        if step:
+            emit(f"retried_{name}", step)
+        return measure.read_wrdata(data, vectors)
 
 
 def tick_rises(data, vdd):
     return measure.crossings(data["time"], data["v(tick)"], vdd / 2, "rise")
-
-
-CACHE = ROOT / "build/cache/held_period"
-
-
-def run_files():
-    """Files that a run reads besides those its deck includes: the compiled sequencer and the
-    ngspice start-up file that signoff writes (it loads the kit's compiled models)."""
-    files = [ROOT / "build/rtl/tick_sequencer.vvp"]
-    init = os.environ.get("SPICE_USERINIT_DIR")
-    if init and (Path(init) / ".spiceinit").is_file():
-        files.append(Path(init) / ".spiceinit")
-    return files
 
 
 def hold_period(corner, name, code, temp, vdd, longest):
@@ -249,34 +251,37 @@ def hold_period(corner, name, code, temp, vdd, longest):
 
     The run lasts until the ring has settled and two whole periods of at most `longest` seconds have
     passed. If those two disagree by more than SETTLED_PCT, the run is repeated with twice as many
-    periods after settling, and fails if they still disagree. A period that another bench of this
-    run has simulated from the same deck and files is read back, and the bench prints
-    cached_NAME = 1.
+    periods after settling, and fails if they still disagree.
     """
-    first_stop = RELEASE + SETTLE + 2.2 * longest
-    text, _ = timer_deck(corner, "held", code, temp, vdd, first_stop, options=solver_options())
-    key = runcache.deck_key(text, run_files())
-    with runcache.entry(CACHE, key) as record:
-        if record["value"] is not None:
-            emit(f"cached_{name}", 1)
-            return record["value"]
-        record["value"] = simulate_hold_period(corner, name, code, temp, vdd, longest)
-        return record["value"]
-
-
-def simulate_hold_period(corner, name, code, temp, vdd, longest):
-    for attempt, periods in enumerate((2.2, 4.4)):
+    for attempt, periods in enumerate(HELD_PERIODS):
         stop = RELEASE + SETTLE + periods * longest
         label = name if attempt == 0 else f"{name}_longer"
         data = run_timer(corner, label, code, temp, vdd, stop)
-        try:
-            period = measure.settled_period(tick_rises(data, vdd), RELEASE, SETTLED_PCT)
-        except measure.MeasureError as error:
-            raise BenchError(f"{label}: {error}") from error
+        period = held_period_before(tick_rises(data, vdd), stop, label)
         if period is not None:
             return period
     raise BenchError(f"{name}: the last two tick periods still differ by more than {SETTLED_PCT} % "
                      f"at {stop:g} s")
+
+
+def held_period_in_run(ticks, longest, label):
+    """The period that hold_period gives, read from the ticks of a longer run of the same deck.
+
+    A held-period run is the start of any longer run of the same deck, so its edges are read up to
+    where it would have stopped.
+    """
+    for periods in HELD_PERIODS:
+        period = held_period_before(ticks, RELEASE + SETTLE + periods * longest, label)
+        if period is not None:
+            return period
+    raise BenchError(f"{label}: the last two tick periods still differ by more than {SETTLED_PCT} %")
+
+
+def held_period_before(ticks, stop, label):
+    try:
+        return measure.settled_period(ticks[ticks <= stop], RELEASE, SETTLED_PCT)
+    except measure.MeasureError as error:
+        raise BenchError(f"{label}: {error}") from error
 
 
 def trim_period(corner, code, longest=CENTRE_PERIOD_MAX):

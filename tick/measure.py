@@ -82,6 +82,31 @@ def settled_period(edges, after, tolerance_pct):
     return float(last)
 
 
+def first_and_last_period(edges, start, stop):
+    """The first and the last whole period of the edges that lie between start and stop."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > start) & (edges < stop)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} edges between {start:g} and {stop:g} s; two periods need three")
+    periods = np.diff(inside)
+    if not np.all(periods > 0):
+        raise MeasureError("edges are not in time order")
+    return float(periods[0]), float(periods[-1])
+
+
+def change_between(time, value, start, stop):
+    """Change of value from start to stop, interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value need equal length of at least 2")
+    if not stop > start:
+        raise MeasureError("the window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"{start:g} to {stop:g} s lies outside the record")
+    return float(np.interp(stop, time, value) - np.interp(start, time, value))
+
+
 def window_average(time, value, start, stop):
     """Time average of value from start to stop by the trapezoid rule."""
     time = np.asarray(time, dtype=float)
