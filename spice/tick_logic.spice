@@ -15,7 +15,7 @@ aadc [clock rst_n] [clock_d rst_n_d] logic_in
 acosim [clock_d rst_n_d] [enable_d sample_d tick_d] tick_sequencer_vvp
 
 adac [enable_d sample_d tick_d] [enable_model sample_model tick_model] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd})
+.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=37p t_fall=30p)
 
 * outputs at transistor level
 xenable enable enable_model vdd vss sg13g2_buf_1
