@@ -92,13 +92,19 @@ def code_bits(code):
 
 # the default gmin of 1e-12 S would add picoamps to nodes that carry femtoamps, and with the default
 # abstol and chgtol the restorer's regeneration ends in "timestep too small". ngspice cuts trtol from 7
-# to 1 when a circuit holds XSPICE devices (here the sequencer and its bridges). xtrtol=2 with chgtol
-# at 1e-17 takes 1.27 times less CPU over the first 150 ms of the timer run at typical, and the tick
-# period there moved by 0.004 % against trtol 1 with chgtol 1e-18. A tmax of 50 us moved the period
-# by 0.18 %, so tmax stays 10 us. Looser settings (trtol 7, or trtol 3 with reltol 2e-4) end in
-# "timestep too small" at the restorer's first trip (on a copy with the sequencer and bridges replaced
-# by fixed logic levels, ngspice named the supply node), so a run that ends so is repeated once with
-# the careful settings, and the bench prints that it was.
+# to 1 when a circuit holds XSPICE devices (here the sequencer and its bridges), and xtrtol sets it
+# again. A run that stops is repeated with the next entry, the last being the careful settings.
+# Held period at typical, code 13, 52.6 ms, dac edges 1 ns unless named (Newton iterations, CPU s,
+# period against careful):
+#   trtol 1, chgtol 1e-18 (careful)   188774  469  9.89791 ms
+#   xtrtol=2, chgtol 1e-17            not counted    -0.0005 %
+#   xtrtol=4, chgtol 1e-17            115768  338    -0.0004 %
+#   xtrtol=2 with KLU                 141928  397    +0.15 %
+#   xtrtol=2, dac edges 20 ns         139368  360    +0.092 %
+#   xtrtol=4, dac edges 30 ps         115120  376    -0.010 %
+#   xtrtol=2, reltol 1e-3             timestep too small at the restorer's first trip (5.04 ms)
+#   xtrtol=4, chgtol 1e-16            timestep too small at the same trip
+# A tmax of 50 us moved the period by 0.18 %, so tmax stays 10 us.
 SOLVER_STEPS = ("chgtol=1e-17 xtrtol=4", "chgtol=1e-17 xtrtol=2", "chgtol=1e-18")
 
 

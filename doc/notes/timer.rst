@@ -8,6 +8,74 @@ in benches/ write their decks through tick/bench.py, which feeds the supply thro
 10 us ramp, holds rst_n low for 2 ms through 10 kohm, ties the trim pins through 10 kohm and loads
 tick with a kit buffer on a separate supply.
 
+The dac bridges in tick_logic ramp in 37 ps rising and 30 ps falling, the 0 to 100 % equivalent of
+the 20 to 80 % transition of sg13g2_dfrbpq_1 into the 2.26 fF input of sg13g2_buf_1 (typical
+Liberty), because the buffers then see the edges that the sequencer's flip-flops will give them.
+With the bridges' default 1 ns edges the held period at typical and code 13 was 0.010 % longer, and
+with 20 ns edges 0.092 % longer. The edge time did not change the number of time points.
+
+Held and refreshed period
+-------------------------
+
+The trim, tempco and line benches read the tick period from the bias held after the reset
+tracking, without a sequenced refresh. A held-period run stops two whole periods of the longest
+expected length after SETTLE (30 ms) past the release of reset, and its last whole period is
+taken once it agrees with the one before within 0.05 %. The timer run is the same deck run longer,
+so the timer bench reads the held period from its own edges up to that stop (held_period_ms) and
+compares the mean period between the two sequenced refreshes with it (refresh_vs_held_pct). A
+difference above 0.1 % at any corner would mean that the benches must measure after a sequenced
+refresh.
+
+HELD_RESULTS
+
+Solver settings and time steps
+------------------------------
+
+Every whole-timer deck sets method = gear, reltol = 1e-4, abstol = 1e-15 (the hold bench 1e-16) and
+gmin = 1e-16. ngspice cuts trtol to 1 when the circuit holds XSPICE devices, and xtrtol sets it
+again. A run starts with xtrtol = 4 and chgtol = 1e-17. If it stops with "timestep too small", or
+with "time reversal" from the Icarus shim, it is repeated with xtrtol = 2 and then with the careful
+settings (trtol 1, chgtol = 1e-18), and the bench prints retried_NAME with the number of repeats.
+
+Four time points in five lie within 50 us of a clock edge. In the settled part of a held-period run (25 to
+52.6 ms, 23 clock edges, typical, code 13) the table gives the time points, the steps under 1 ns,
+and the Newton iterations and CPU time of the whole 52.6 ms run, with the period against the
+careful settings. Every step under 1 ns lies within 100 ns of a clock edge.
+
+=====================================  =========  ==========  ==========  =======  ===========
+Settings                               points     under 1 ns  iterations  CPU (s)  period
+=====================================  =========  ==========  ==========  =======  ===========
+careful (trtol 1, chgtol = 1e-18)      24210      11265       188774      469      9.89791 ms
+xtrtol = 2, chgtol = 1e-17             15929      6925        .           .        -0.0005 %
+xtrtol = 2, 20 ns bridge edges         16147      7089        139368      360      +0.092 %
+xtrtol = 2 with KLU                    15933      6928        141928      397      +0.15 %
+xtrtol = 4, chgtol = 1e-17             13059      5463        115768      338      -0.0004 %
+xtrtol = 4, 30 ps bridge edges         13021      5431        115120      376      -0.010 %
+xtrtol = 2, reltol = 1e-3              stopped    .           .           13       .
+xtrtol = 4, chgtol = 1e-16             stopped    .           .           13       .
+=====================================  =========  ==========  ==========  =======  ===========
+
+The runs were made with ngspice alone on copies of the held-period deck of the timer bench at
+typical on commit 2d2a7b3 (bridge edges 1 ns unless named), beside other simulations on the same
+machine, so the CPU times vary by about 10 % from run to run and the iterations are the better
+measure. The two runs marked stopped ended with "timestep too small" at 5.04 ms, the restorer's
+first trip. The xtrtol = 2 run without a name is the production trim run of the timer bench at typical
+on commit 2d2a7b3, which kept no count of iterations. KLU moved the period by 0.15 % with no change to the circuit and was
+no faster, so Sparse stays.
+
+About 240 steps of every clock edge are under 1 ns at xtrtol = 4. A 13.5 ms run with every node
+saved (xtrtol = 2) names, for each step, the node that moved most in it. In the steps under 10 ps
+that is most often the output of the sg13g2_nand4_1 that stands for the clock pins (clock_load,
+which has no load and switches in a few ps), then the clock, the bridge output on tick and the
+restorer's drive node. In the steps from 10 to 100 ps it is the drive node, the clock and the latch.
+Steps under 1 ps come nearly all from the tick chain: the bridge output, the tick buffer and the
+testbench's load buffer, whose output is unloaded too. After an edge the restorer's assist nodes
+hold the step under 1 us for about 2 us. Model evaluation takes 82 % of the CPU time, at 2.4 ms for
+each Newton iteration with the extracted tick_core (121 MOS devices and 80 rppd segments), and 26 %
+of the time points are rejected (xtrtol = 4 run).
+
+TIMER_RESULTS
+
 Failures met
 ------------
 
@@ -18,9 +86,8 @@ Ring at its balance point
 
 Solver tolerances
   With ngspice's default abstol and chgtol the transient stopped with "timestep too small" at the
-  restorer's latch edges. Every whole-timer deck now sets abstol = 1e-15 and gmin = 1e-16 (the hold
-  bench abstol = 1e-16), with chgtol = 1e-17 and xtrtol=2, or chgtol = 1e-18 and trtol 1 when a run
-  is repeated (below).
+  restorer's latch edges. Every whole-timer deck now sets the tolerances of Solver settings and time
+  steps.
 
 Tick load buffer on the wrong pins
   sg13g2_buf_1 has its output first. The first timer bench connected the load buffer's output to
@@ -51,10 +118,8 @@ Benches past their time-outs on a slower host
   period ran for 70 ms whatever the corner. The benches now set xtrtol=2 and chgtol = 1e-17, end a
   held-period run two whole periods after the ring settles (and lengthen it once if those two
   periods still differ by more than 0.05 %), size the timer run with 5 % of room in place of 15 %,
-  and signoff/timer.toml sets patience = 3. The production trim at code 13 is the same simulation in
-  every bench of a corner or draw, and tempco's 27 C run at 1.2 V is the trim bench's check of the
-  trimmed code, so a held period is now stored under a key made of the deck and the contents of
-  every file it reads, and a later bench with the same key reads it back (cached_NAME = 1).
+  and signoff/timer.toml sets patience = 3. Every bench simulates each held period that it prints,
+  the production trim at code 13 included.
 
 Looser solver settings fail at the restorer's first trip
   With trtol 7, or trtol 3 with reltol 2e-4, every corner stopped with "timestep too small" at the
@@ -62,5 +127,17 @@ Looser solver settings fail at the restorer's first trip
   a copy with the sequencer and bridges replaced by fixed logic levels, where ngspice named the
   supply node; the last steps before it were 0.25 to 6 us long while the latch was already moving.
   xtrtol=2 passed the first trip at every corner (runs of 6 to 15 ms), the first 150 ms of the timer
-  run at typical, and every run of the CI run of commit db1aac7. A run that still stops so is
-  repeated once with trtol 1 and chgtol 1e-18, which the bench prints as retried_NAME = 1.
+  run at typical, and every run of the CI run of commit db1aac7. chgtol = 1e-16 with xtrtol = 4, and
+  reltol = 1e-3 with xtrtol = 2, stopped at the same trip at typical (5.04 ms).
+
+Held-period runs repeated at typical
+  With SETTLE at 22 ms every trimmed held-period run at typical was repeated longer. The ring starts
+  about 4 ms after the release of reset and its first tick period is short, and at code 13 the
+  third whole period after that was still 0.07 % longer than the settled one (9.9051 against
+  9.8979 ms), so the two last periods of a run that stopped at 47 ms disagreed. The fourth whole
+  period is settled within 0.001 %. SETTLE is now 30 ms.
+
+Drift read across the hold's opening
+  The hold bench read its drift from the first tick rise after the release of reset, one ring
+  period before sample falls and opens the hold, so the hold step at the opening landed in the
+  first period. It now reads from the first tick rise after sample falls (hold notes).
