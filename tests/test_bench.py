@@ -49,13 +49,14 @@ def test_solver_steps_tighten_to_the_careful_settings():
 def test_run_timer_steps_down_after_a_solver_stop(monkeypatch, tmp_path, capsys):
     data = tmp_path / "run.txt"
     data.write_text(" time v(tick)\n 0 0\n 1e-3 1.2\n")
-    tried = []
+    tried, names = [], []
 
     def deck(corner, name, code, temp, vdd, stop, options):
         return options, ["v(tick)"]
 
     def run(corner, name, text):
         tried.append(text)
+        names.append(name)
         if len(tried) < 3:
             raise bench.SolverStop("stopped")
         return data
@@ -64,6 +65,7 @@ def test_run_timer_steps_down_after_a_solver_stop(monkeypatch, tmp_path, capsys)
     monkeypatch.setattr(bench, "run_deck", run)
     result = bench.run_timer(None, "held", 13, 27.0, 1.2, 1e-3)
     assert tried == [bench.solver_options(step=step) for step in range(3)]
+    assert names == ["held", "held_retry1", "held_retry2"]
     assert result["v(tick)"][-1] == 1.2
     assert "retried_held = 2" in capsys.readouterr().out
 

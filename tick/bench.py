@@ -233,12 +233,13 @@ def run_deck(corner, name, text):
 
 def run_timer(corner, name, code, temp, vdd, stop, abstol=1e-15, **deck_options):
     """One whole-timer run; a run that ends in a solver stop is repeated with the next, tighter
-    solver settings, and the bench prints retried_NAME = the number of repeats."""
+    solver settings as NAME_retryN, and the bench prints retried_NAME = the number of repeats."""
     for step in range(len(SOLVER_STEPS)):
-        text, vectors = timer_deck(corner, name, code, temp, vdd, stop,
+        label = name if step == 0 else f"{name}_retry{step}"
+        text, vectors = timer_deck(corner, label, code, temp, vdd, stop,
                                    options=solver_options(abstol, step), **deck_options)
         try:
-            data = run_deck(corner, name, text)
+            data = run_deck(corner, label, text)
         except SolverStop:
             if step == len(SOLVER_STEPS) - 1:
                 raise
