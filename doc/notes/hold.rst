@@ -24,27 +24,44 @@ the hold.
 Results
 -------
 
-The hold bench runs the whole timer at fast with abstol and gmin at 1e-16, releases reset 40 ms after
-power-up so that the ring has settled, and compares the first and last tick periods of the hold that
-follows. Leakage comes from replica devices on a copy of the held voltage, which repeat the inner
-switch and readout sizes and must be kept equal to them. Leakage is positive when it discharges the
-hold, and a positive drift is a longer period.
+The hold bench runs the whole timer at fast with abstol and gmin at 1e-16 and releases reset 40 ms
+after power-up so that the ring has settled. The reset tracking ends when sample and enable fall
+together, one ring period after a tick rise, and this opens the hold. The drift compares the first
+whole tick period after sample falls with the last one before the first sequenced refresh. The
+pedestal is the hold step from 20 us before sample falls to 1 ms after it, and the hold change and
+leakage are taken from there to the last tick rise before the refresh. Leakage comes from replica
+devices on a copy of the held voltage, which repeat the inner switch and readout sizes and must be
+kept equal to them. Leakage is positive when it discharges the hold, and a positive drift is a
+longer period.
 
-``signoff sim signoff/timer.toml hold --corner fast --samples 0``, in the CI run of commit b5516a3,
-with the single 81.6 um plate and the 4 um by 12.5 um readout:
+``signoff sim signoff/timer.toml hold --corner fast --samples 0``, run alone from commit 3707310,
+whose hold deck read the bridge edges of commit f647009 (trim code 25; the first hold run, with
+xtrtol = 4, stopped at 6.9 ms and the bench repeated it with xtrtol = 2, retried_hold = 1; 2622 s
+of CPU):
 
-=============================  ========
-Figure                         fast
-=============================  ========
-hold.drift_pct                 0.34
-first and last period (ms)     9.818, 9.852
-hold change over the hold (mV) -0.30
-switch channel (fA)            -4.04
-hold-side junction (fA)        2.97
-readout gate (fA)              -0.10
-sum (fA)                       -1.17
-=============================  ========
+================================  ========
+Figure                            fast
+================================  ========
+opening, sample falls (ms)        43.908
+first and last period (ms)        9.8870, 9.8760
+hold.drift_pct (signed)           -0.112
+pedestal_mv                       -0.356
+hold change after opening (mV)    +0.037
+switch channel (fA)               -4.94
+hold-side junction (fA)           2.91
+readout gate (fA)                 0.04
+sum (fA)                          -1.99
+================================  ========
 
+The hold falls by 0.368 mV within 1 us of the opening and comes back by 0.011 mV over the next
+20 us, while the pull-up brings mid to vdd, and then moves by less than 1 uV in the next 1 ms. The
+net leakage charges the hold, which rises by 0.037 mV over the 23 whole periods of the hold, and
+the period shortens by about 0.5 us each period, from 9.8870 to 9.8760 ms. The refresh takes the period back
+to 9.890 ms.
+
+Earlier figures, read from the first tick rise after the release of reset, so with the opening in
+the first period: in the CI run of commit b5516a3, with the single 81.6 um plate and the 4 um by
+12.5 um readout, the drift was 0.34 % (9.818 to 9.852 ms) and the hold moved -0.30 mV.
 With the two 57.68 um plates and the 8 um by 25 um readout (hold at fast, commit ea20764 with the
 circuits of commit 3517ac0), the drift was 0.337 % (9.9047 to 9.9381 ms) and the hold moved -0.28
 mV. The leakage replicas in the hold bench still repeat the 4 um by 12.5 um readout, so its gate
@@ -78,6 +95,13 @@ abstol of 1e-16 in the hold testbench
   transient stopped with a time step too small whenever a current meter carried femtoamps through a
   device with lv gate current. The hold bench now runs the whole timer, where the ring's input is an
   sg13_hv PMOS.
+
+Drift read across the opening
+  The hold bench read its drift from the first tick rise after the release of reset, which comes
+  one ring period before sample falls and opens the hold, so the first period held the pedestal.
+  In the run above that reading gives +0.098 % (9.8663 to 9.8760 ms) where the drift across the
+  hold is -0.112 %. The drift now starts at the first tick rise after sample falls, and the pedestal
+  is its own figure.
 
 Drift read during the ring's start-up
   The first whole-timer hold bench released reset 2 ms after power-up and read 11.5 % of drift at
