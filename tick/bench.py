@@ -19,10 +19,11 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 SUPPLIES = ("bias", "hold", "ring", "restore", "logic")
 RELEASE = 2e-3
-# the ring starts about 4 ms after reset and its first tick period is short. At typical and code 13
-# the third whole period after that is still 0.07 % long and the fourth is settled, 40 ms after
-# reset, so with 22 ms here every trimmed run at typical needed its longer repeat
-SETTLE = 30e-3
+# the ring starts 4 to 6 ms after reset and its first tick period is short. The third whole period
+# after that is still 0.05 to 0.07 % long and the fourth is settled, which ends up to 54 ms after
+# reset (slow, code 5) and 51 ms (typical, code 14); with 22 ms here those runs needed their longer
+# repeat, and with 30 ms the one at slow still did
+SETTLE = 36e-3
 # the last two whole periods must agree this closely, or the run is made longer once
 SETTLED_PCT = 0.05
 # whole periods of the longest expected length after settling: the first run, and the longer one
