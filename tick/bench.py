@@ -105,7 +105,9 @@ def code_bits(code):
 #   xtrtol=4, dac edges 30 ps         115120  376    -0.010 %
 #   xtrtol=2, reltol 1e-3             timestep too small at the restorer's first trip (5.04 ms)
 #   xtrtol=4, chgtol 1e-16            timestep too small at the same trip
-# A tmax of 50 us moved the period by 0.18 %, so tmax stays 10 us.
+# The timer bench at typical took 4045 s of CPU at xtrtol=2 with 1 ns dac edges and 3103 s at
+# xtrtol=4 with 37/30 ps edges, its period moving by -0.005 %. A tmax of 50 us moved the period by
+# 0.18 %, so tmax stays 10 us.
 SOLVER_STEPS = ("chgtol=1e-17 xtrtol=4", "chgtol=1e-17 xtrtol=2", "chgtol=1e-18")
 
 

@@ -19,14 +19,18 @@ Held and refreshed period
 
 The trim, tempco and line benches read the tick period from the bias held after the reset
 tracking, without a sequenced refresh. A held-period run stops two whole periods of the longest
-expected length after SETTLE (30 ms) past the release of reset, and its last whole period is
+expected length after SETTLE (36 ms) past the release of reset, and its last whole period is
 taken once it agrees with the one before within 0.05 %. The timer run is the same deck run longer,
 so the timer bench reads the held period from its own edges up to that stop (held_period_ms) and
 compares the mean period between the two sequenced refreshes with it (refresh_vs_held_pct). A
 difference above 0.1 % at any corner would mean that the benches must measure after a sequenced
 refresh.
 
-HELD_RESULTS
+``signoff sim signoff/timer.toml timer --corner typical --samples 0``, run alone on commit f647009
+(SETTLE then 30 ms), gave a held period of 10.09247 ms and a mean period between refreshes of
+10.09006 ms, so refresh_vs_held_pct = -0.024. The same reading of the timer run of commit 2d2a7b3
+gave -0.028 %. The held period grows by 0.009 % over the first hold, from 10.0925 ms at 55 ms to
+10.0933 ms before the first refresh, and the refresh takes it back. Slow and fast were not run.
 
 Solver settings and time steps
 ------------------------------
@@ -74,7 +78,27 @@ hold the step under 1 us for about 2 us. Model evaluation takes 82 % of the CPU 
 each Newton iteration with the extracted tick_core (121 MOS devices and 80 rppd segments), and 26 %
 of the time points are rejected (xtrtol = 4 run).
 
-TIMER_RESULTS
+The whole timer bench at typical, run alone (``signoff sim signoff/timer.toml timer --corner
+typical --samples 0``; CPU time of the command, production trim included):
+
+==============================  ===========  ===========
+Figure                          2d2a7b3      f647009
+==============================  ===========  ===========
+solver, bridge edges            xtrtol 2,    xtrtol 4,
+                                1 ns         37/30 ps
+CPU (s)                         4045         3103
+time points of the timer run    314890       257748
+points from 300 to 310 ms       5735         4692
+steps under 1 ns there          2477         1944
+tick_period_ms                  10.09061     10.09006
+held_period_ms                  10.09338     10.09247
+==============================  ===========  ===========
+
+The period moved by -0.005 % and the held period by -0.009 %, which the bridge edges account for
+(-0.010 % in the held-period runs, against -0.0004 % for xtrtol = 4). The careful settings were not
+run over the whole timer. The bench still takes five times the 600 s aimed at. The steps at the edges
+are set by the restorer, the kit cells on clock and tick and reltol = 1e-4, and each Newton
+iteration costs 2.4 ms of model evaluation with the extracted core.
 
 Failures met
 ------------
