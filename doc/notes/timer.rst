@@ -154,12 +154,14 @@ Looser solver settings fail at the restorer's first trip
   run at typical, and every run of the CI run of commit db1aac7. chgtol = 1e-16 with xtrtol = 4, and
   reltol = 1e-3 with xtrtol = 2, stopped at the same trip at typical (5.04 ms).
 
-Held-period runs repeated at typical
+Held-period runs repeated
   With SETTLE at 22 ms every trimmed held-period run at typical was repeated longer. The ring starts
-  about 4 ms after the release of reset and its first tick period is short, and at code 13 the
-  third whole period after that was still 0.07 % longer than the settled one (9.9051 against
-  9.8979 ms), so the two last periods of a run that stopped at 47 ms disagreed. The fourth whole
-  period is settled within 0.001 %. SETTLE is now 30 ms.
+  4 to 6 ms after the release of reset and its first tick period is short, and the third whole
+  period after that was still 0.07 % longer than the settled one at typical, code 13 (9.9051
+  against 9.8979 ms), so the two last periods of a run that stopped at 47 ms disagreed. The fourth
+  whole period is settled within 0.001 %. With SETTLE at 30 ms the trimmed run at slow (code 5,
+  trim at slow) stopped 1.2 ms before the tick that ends the fourth whole period and was repeated
+  too. SETTLE is now 36 ms.
 
 Drift read across the hold's opening
   The hold bench read its drift from the first tick rise after the release of reset, one ring
