@@ -158,9 +158,9 @@ Held-period runs repeated
   With SETTLE at 22 ms every trimmed held-period run at typical was repeated longer. The ring starts
   4 to 6 ms after the release of reset and its first tick period is short, and the third whole
   period after that was still 0.07 % longer than the settled one at typical, code 13 (9.9051
-  against 9.8979 ms), so the two last periods of a run that stopped at 47 ms disagreed. The fourth
+  against 9.8979 ms), so the two last periods of a trimmed run that stopped at 47 ms disagreed. The fourth
   whole period is settled within 0.001 %. With SETTLE at 30 ms the trimmed run at slow (code 5,
-  trim at slow) stopped 1.2 ms before the tick that ends the fourth whole period and was repeated
+  trim at slow on commit 6ddf776) stopped 1.2 ms before the tick that ends the fourth whole period and was repeated
   too. SETTLE is now 36 ms.
 
 Drift read across the hold's opening
