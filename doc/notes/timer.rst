@@ -161,7 +161,8 @@ Held-period runs repeated
   against 9.8979 ms), so the two last periods of a trimmed run that stopped at 47 ms disagreed. The fourth
   whole period is settled within 0.001 %. With SETTLE at 30 ms the trimmed run at slow (code 5,
   trim at slow on commit 6ddf776) stopped 1.2 ms before the tick that ends the fourth whole period and was repeated
-  too. SETTLE is now 36 ms.
+  too. SETTLE is now 36 ms, and trim at slow on commit 42a8490 ran no repeat and took 556 s of CPU
+  against 824 s, with a trimmed period of 9.90715 against 9.90725 ms.
 
 Drift read across the hold's opening
   The hold bench read its drift from the first tick rise after the release of reset, one ring
