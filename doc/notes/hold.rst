@@ -34,7 +34,7 @@ devices on a copy of the held voltage, which repeat the inner switch and readout
 kept equal to them. Leakage is positive when it discharges the hold, and a positive drift is a
 longer period.
 
-``signoff sim signoff/timer.toml hold --corner fast --samples 0``, run alone from commit 3707310,
+``signoff sim signoff/timer.toml hold --corner fast --samples 0`` from commit 3707310,
 whose hold deck read the bridge edges of commit f647009 (trim code 25; the first hold run, with
 xtrtol = 4, stopped at 6.9 ms and the bench repeated it with xtrtol = 2, retried_hold = 1; 2622 s
 of CPU):

@@ -26,7 +26,7 @@ compares the mean period between the two sequenced refreshes with it (refresh_vs
 difference above 0.1 % at any corner would mean that the benches must measure after a sequenced
 refresh.
 
-``signoff sim signoff/timer.toml timer --corner typical --samples 0``, run alone on commit f647009
+``signoff sim signoff/timer.toml timer --corner typical --samples 0`` on commit f647009
 (SETTLE then 30 ms), gave a held period of 10.09247 ms and a mean period between refreshes of
 10.09006 ms, so refresh_vs_held_pct = -0.024. The same reading of the timer run of commit 2d2a7b3
 gave -0.028 %. The held period grows by 0.009 % over the first hold, from 10.0925 ms at 55 ms to
@@ -78,7 +78,7 @@ hold the step under 1 us for about 2 us. Model evaluation takes 82 % of the CPU 
 each Newton iteration with the extracted tick_core (121 MOS devices and 80 rppd segments), and 26 %
 of the time points are rejected (xtrtol = 4 run).
 
-The whole timer bench at typical, run alone (``signoff sim signoff/timer.toml timer --corner
+The whole timer bench at typical, beside other simulations on the machine (``signoff sim signoff/timer.toml timer --corner
 typical --samples 0``; CPU time of the command, production trim included):
 
 ==============================  ===========  ===========
