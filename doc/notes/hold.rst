@@ -64,8 +64,8 @@ the first period: in the CI run of commit b5516a3, with the single 81.6 um plate
 12.5 um readout, the drift was 0.34 % (9.818 to 9.852 ms) and the hold moved -0.30 mV.
 With the two 57.68 um plates and the 8 um by 25 um readout (hold at fast, commit ea20764 with the
 circuits of commit 3517ac0), the drift was 0.337 % (9.9047 to 9.9381 ms) and the hold moved -0.28
-mV. The leakage replicas in the hold bench still repeat the 4 um by 12.5 um readout, so its gate
-figure (-0.09 fA) is that of the old size.
+mV. In that run the leakage replicas still repeated the 4 um by 12.5 um readout, so its gate figure
+(-0.09 fA) was that of the old size. The replicas now repeat the 8 um by 25 um unit.
 
 The channel leakage flows from mid (at vdd) into the hold, against the junction leakage. The kit's
 cap_cmim model has no leakage element, so the capacitor's leakage is not simulated. The cascode gate
