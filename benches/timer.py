@@ -5,10 +5,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tick import bench, leakage, measure
+from tick import bench, leakage, measure, sequencer
 
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 NETLIST = bench.ROOT / "build/rtl/tick_sequencer_synth.v"
+LOGIC = bench.ROOT / "spice/tick_logic.spice"
 
 
 def main():
@@ -45,9 +46,20 @@ def main():
         power = current * corner.vdd * 1e9
         total += power
         bench.emit(f"power_{block}_nw", power)
-    sequencer = leakage.netlist_leakage_nw(NETLIST, bench.pdk_path(LIBERTY))
-    bench.emit("sequencer_leakage_nw", sequencer)
-    bench.emit("power_nw", total + sequencer)
+
+    # The sequencer's leakage comes from its netlist on transistors at this corner. The stand-in cells
+    # in tick_logic stay in power_logic for their switching charge, and their leakage comes out of it,
+    # since the netlist already holds the cells that they stand for.
+    stdcell = bench.stdcell_spice()
+    liberty = bench.pdk_path(LIBERTY)
+    sequencer_power, duties = sequencer.sequencer_leakage(corner.folder, corner.header, stdcell, liberty, NETLIST,
+                                                          corner.temp, corner.vdd)
+    standin, _ = sequencer.standin_leakage(corner.folder, corner.header, stdcell, LOGIC, duties, corner.temp,
+                                           corner.vdd)
+    bench.emit("standin_leakage_nw", standin * 1e9)
+    bench.emit("sequencer_liberty_nw", leakage.netlist_leakage_nw(NETLIST, liberty))
+    bench.emit("sequencer_leakage_nw", sequencer_power * 1e9)
+    bench.emit("power_nw", total - standin * 1e9 + sequencer_power * 1e9)
 
 
 if __name__ == "__main__":
