@@ -10,9 +10,8 @@ module tick_sequencer (
 
     logic [1:0] phase;
     logic [4:0] count;
-    logic       settled;
-    logic       quiet;
     logic       feedback;
+    logic       tracking;
     logic       refresh;
 
     // divide by four as a two-bit johnson counter: 00, 10, 11, 01
@@ -22,22 +21,20 @@ module tick_sequencer (
 
     assign tick = phase[1];
 
-    // 25 states, one step per falling tick, as a five-bit feedback shift register through 00000:
-    // 00000 00001 00010 00101 01010 10100 01001 10011 00110 01101 11011 10110 01100
-    // 11001 10010 00100 01000 10001 00011 00111 01111 11110 11100 11000 10000.
-    // The seven unused states lead into this cycle. The count moves on the 11 to 01 step of the
-    // divider, two ring periods away from the refresh at 00, so the refresh decode cannot glitch.
-    assign quiet    = count[3:0] == 4'b0000;
-    assign feedback = !(count[1] || count[3] || quiet) ^ !((count[1] && count[3]) || count[4]);
+    // 25 states, one step per falling tick, as a five-bit feedback shift register:
+    // 10000 00001 00011 00111 01111 11111 11110 11101 11010 10101 01011 10110 01100
+    // 11001 10010 00100 01001 10011 00110 01101 11011 10111 01110 11100 11000.
+    // Reset leaves 00000, which lies outside the cycle and steps to 00001, and the six other unused
+    // states lead into the cycle too. The count moves on the 11 to 01 step of the divider, two ring
+    // periods away from the refresh at 00, so the decodes below cannot glitch.
+    assign feedback = (count[1] && count[3] && !(count[0] && count[2])) == ((count[1] || count[3]) && count[4]);
 
     always_ff @(negedge tick or negedge rst_n)
-        if (!rst_n) count <= 5'd0;
+        if (!rst_n) count <= 5'b00000;
         else        count <= {count[3:0], feedback};
 
-    // tracking ends on the second rising clock edge after reset, the first edge that sees phase 10
-    always_ff @(posedge clock or negedge rst_n)
-        if (!rst_n) settled <= 1'b0;
-        else        settled <= settled || phase[1];
+    // tracking lasts from reset to the second rising clock edge, the first that sets phase[0]
+    assign tracking = count == 5'b00000 && !phase[0];
 
 `ifndef SYNTHESIS
     // The flip-flops' reset is level-sensitive (sg13g2_dfrbpq_1), but d_cosim starts the Icarus
@@ -47,16 +44,15 @@ module tick_sequencer (
     initial begin
         #0;
         if (rst_n !== 1'b1) begin
-            phase   = 2'b00;
-            count   = 5'd0;
-            settled = 1'b0;
+            phase = 2'b00;
+            count = 5'b00000;
         end
     end
 `endif
 
     // enable and sample are high while tracking after reset, and in the refresh period
-    assign refresh = phase == 2'b00 && count == 5'd0;
-    assign enable  = !settled || refresh;
-    assign sample  = !settled || (refresh && !clock);
+    assign refresh = phase == 2'b00 && count == 5'b10000;
+    assign enable  = tracking || refresh;
+    assign sample  = tracking || (refresh && !clock);
 
 endmodule

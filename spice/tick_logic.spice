@@ -22,9 +22,10 @@ xenable enable enable_model vdd vss sg13g2_buf_1
 xsample sample sample_model vdd vss sg13g2_buf_1
 xtick tick tick_model vdd vss sg13g2_buf_1
 
-* clock pin load: three dfrbpq_1 CLK pins and one o21ai input in the synthesized netlist (11.7 fF,
-* typical Liberty) against a nand4_1 with all inputs on clock (11.9 fF). Its 0.09 nW of leakage
-* is counted again beside the Liberty sum.
-xclockload clock_load clock clock clock clock vdd vss sg13g2_nand4_1
+* clock pin load: two dfrbpq_1 CLK pins and one a21oi input in the synthesized netlist (8.6 fF,
+* typical Liberty) against a nand3_1 with all inputs on clock (8.9 fF). The timer bench takes the
+* leakage of this cell and of the three buffers out of the logic supply's power, because the
+* sequencer's own netlist is counted on transistors.
+xclockload clock_load clock clock clock vdd vss sg13g2_nand3_1
 
 .ends tick_logic
