@@ -14,15 +14,15 @@ SUPPLY_PINS = ("VDD", "VSS")
 OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "L_HI", "L_LO")
 
 # One copy of the netlist is run through every state of one refresh interval, one transient a state
-# with the inputs held and the storage nodes tied to their levels through FORCE ohms. A transient
+# with the inputs held and the storage nodes tied to their levels through TIE ohms. A transient
 # with clock edges, or with the ties switched off, ends in "timestep too small". The supply current
 # is averaged over the last SETTLED part of HOLD.
 HOLD = 20e-6
 SETTLED = 0.5
-FORCE = 10e3
+TIE = 10e3
 # Leakage through a tie is tens of picoamps, and a tie that fights a cell in another state carries
 # microamps, so more than this means that the cell disagrees with its state.
-FORCE_LIMIT = 1e-9
+TIE_LIMIT = 1e-9
 # clock periods from the release of reset to the first state held: tracking and the first count step
 LEAD_PERIODS = 3
 CYCLE_PERIODS = 100
@@ -391,7 +391,7 @@ def sequencer_deck(header, cells, ports, subckt, states, temp, vdd, hold=HOLD, n
     ties = sorted(storage_levels(states[0][1]))
     for instance, node in ties:
         lines.append(f"vtie_{instance}_{node} tie_{instance}_{node} 0 0")
-        lines.append(f"rtie_{instance}_{node} tie_{instance}_{node} xsequencer.x{instance}.{node} {FORCE:g}")
+        lines.append(f"rtie_{instance}_{node} tie_{instance}_{node} xsequencer.x{instance}.{node} {TIE:g}")
     vectors = ["i(vsupply)"] + [f"v({output})" for output in SEQUENCER_OUTPUTS]
     vectors += [f"i(vtie_{instance}_{node})" for instance, node in ties]
     lines += [f".options {SOLVER}", "", ".control", "set num_threads=1", "set wr_singlescale",
@@ -413,7 +413,7 @@ def sequencer_deck(header, cells, ports, subckt, states, temp, vdd, hold=HOLD, n
 def state_power(data, index, state, vdd, hold=HOLD, settled=SETTLED):
     """Power in watts delivered to the netlist over the settled end of the hold, by the supply and
     the ties. The outputs must end at the levels of the state and no tie may carry more than
-    FORCE_LIMIT, so a cell that disagrees with its state fails."""
+    TIE_LIMIT, so a cell that disagrees with its state fails."""
     _, flops, outputs, _ = state
     for output, level in outputs.items():
         if abs(data[f"v({output})"][-1] - (vdd if level else 0)) > 0.1 * vdd:
@@ -423,7 +423,7 @@ def state_power(data, index, state, vdd, hold=HOLD, settled=SETTLED):
     power = -measure.window_average(data["time"], data["i(vsupply)"], start, hold) * vdd
     for (instance, node), level in storage_levels(flops).items():
         current = measure.window_average(data["time"], data[f"i(vtie_{instance}_{node})"], start, hold)
-        if abs(current) > FORCE_LIMIT:
+        if abs(current) > TIE_LIMIT:
             raise SequencerError(f"state {index}: the tie on {instance} {node} carries {current:.3g} A")
         power -= current * (vdd if level else 0)
     return power
