@@ -8,6 +8,36 @@ in benches/ write their decks through tick/bench.py, which feeds the supply thro
 10 us ramp, holds rst_n low for 2 ms through 10 kohm, ties the trim pins through 10 kohm and loads
 tick with a kit buffer on a separate supply.
 
+Power
+-----
+
+power_nw is the sum of the block meters averaged from the first sequenced refresh to the second,
+less the leakage of the stand-in cells in tick_logic, plus the sequencer's leakage on transistors
+at the corner (Sequencer design notes, section Leakage on transistors). The Liberty sum of the
+synthesized netlist is printed beside it as sequencer_liberty_nw and is not counted.
+
+=========================  ===========  ===========
+Figure at typical (nW)     a3a88f3      cd3a1a6
+=========================  ===========  ===========
+power_bias_nw              0.396        .
+power_hold_nw              0.005        .
+power_ring_nw              1.417        .
+power_restore_nw           0.308        .
+power_logic_nw             0.527        .
+standin_leakage_nw         0.498        0.458
+sequencer_leakage_nw       5.251        4.734
+sequencer_liberty_nw       5.278        4.834
+power_nw                   7.406        .
+tick_error_pct             +0.906       .
+=========================  ===========  ===========
+
+The column for commit a3a88f3 is ``signoff sim signoff/timer.toml timer --corner typical --samples
+0`` on that commit (eight flip-flops and the nand4_1 clock stand-in), which took 62 minutes of CPU.
+The column for commit cd3a1a6 (seven flip-flops, nand3_1 clock stand-in) holds the sequencer and
+stand-in figures that tick/sequencer.py gave alone at typical on that commit's netlist, with the
+timer run's model header. The earlier count of the same design, with the Liberty sum at 25 C and
+the stand-ins' leakage counted twice, was 7.89 nW.
+
 Failures met
 ------------
 
