@@ -96,8 +96,9 @@ flip-flop's storage nodes (net5 and net2 of the slave, net4 and net6 of the mast
 through 10 kohm. The supply current is averaged over the second half of a 20 us hold, and the power
 that the ties deliver is added. A tie that carries over 1 nA, or an output that ends at the wrong
 level, fails the bench, so a cell left in another state cannot pass. The figure is the mean over the
-200 states. A hold of 1 ms gave the same mean as 20 us to four digits, because each transient
-starts from its operating point.
+200 states. A hold of 1 ms gave the same mean as 20 us (5.2511 nW both, tick/sequencer.py alone
+at typical on the netlist of commit a3a88f3), because each transient starts from its operating
+point. The 200 states take 90 to 115 s of CPU.
 
 The three sg13g2_buf_1 and the clock-pin nand3_1 in tick_logic stand for cells that the netlist
 already holds. Their switching charge stays in power_logic, and their leakage is taken out of it.
@@ -139,7 +140,7 @@ Transient through the states stopped
   1e-12, chgtol from 1e-18 to 1e-14, itl4 = 100, rshunt = 1e13 and 1 us edges, and the settings
   that lasted longest took 5 to 8 s of CPU per clock period. Ties released by a switch after the
   operating point stopped the same way. Each state is now a transient of its own with the ties held,
-  which has no edge, and takes about 0.6 s.
+  which has no edge.
 
 Copies of the netlist in one deck
   With one copy of the netlist for each state in a single deck, the operating point went through

@@ -35,8 +35,7 @@ The column for commit a3a88f3 is ``signoff sim signoff/timer.toml timer --corner
 0`` on that commit (eight flip-flops and the nand4_1 clock stand-in), which took 62 minutes of CPU.
 The column for commit cd3a1a6 (seven flip-flops, nand3_1 clock stand-in) holds the sequencer and
 stand-in figures that tick/sequencer.py gave alone at typical on that commit's netlist, with the
-timer run's model header. The earlier count of the same design, with the Liberty sum at 25 C and
-the stand-ins' leakage counted twice, was 7.89 nW.
+timer run's model header.
 
 Failures met
 ------------
