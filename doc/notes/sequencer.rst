@@ -124,8 +124,8 @@ Counters unknown in the co-simulation
   on enable and sample directly. The hardware does not need the last term, which cost an and2_1
   (0.14 nW) and put the sequencer at 5.42 nW. It is replaced by a simulation-only initial block,
   left out of synthesis by SYNTHESIS, that applies the reset state at time zero when rst_n is not
-  high then, as the level-sensitive reset of the flip-flops does. The sequencer leaks 5.28 nW
-  against its 4.8 nW budget.
+  high then, as the level-sensitive reset of the flip-flops does. That left the Liberty sum at
+  5.28 nW against the 4.8 nW budget.
 
 The compiled sequencer in library cells
   signoff replaces $ROOT in a deck and in the files it includes, and links the vvp file into the run
@@ -148,6 +148,7 @@ Copies of the netlist in one deck
   states now run one after another in one ngspice session, which also loads the models once.
 
 Tracking flag over the power budget
-  The settled flip-flop (0.51 nW in the Liberty) held enable and sample high after reset. It is replaced by the count state 00000 outside the cycle, which took
-  the complement of the count's encoding (three more inverters, 0.19 nW) and brought the Liberty sum
-  from 5.28 nW to 4.83 nW.
+  A flip-flop (settled) held enable and sample high after reset, at 0.51 nW in the Liberty. The
+  count state 00000 outside the cycle replaced it, which took the complement of the count's
+  encoding (three more inverters, 0.19 nW). The Liberty sum went from 5.28 nW to 4.83 nW, and the
+  sum on transistors at typical from 5.25 nW to 4.73 nW (Whole timer notes, section Power).
