@@ -20,9 +20,10 @@ OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "L_HI", "L_LO")
 HOLD = 20e-6
 SETTLED = 0.5
 TIE = 10e3
-# Leakage through a tie is tens of picoamps, and a tie that fights a cell in another state carries
-# microamps, so more than this means that the cell disagrees with its state.
-TIE_LIMIT = 1e-9
+# Leakage through a tie is tens of picoamps at typical and above 1 nA at fast, and a tie that fights
+# a cell in another state carries tens of microamps, so more than this means that the cell disagrees
+# with its state.
+TIE_LIMIT = 100e-9
 # clock periods from the release of reset to the first state held: tracking and the first count step
 LEAD_PERIODS = 3
 CYCLE_PERIODS = 100

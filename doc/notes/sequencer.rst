@@ -94,7 +94,7 @@ periods, and the 200 half periods after the first three give the states that it 
 refresh interval, each for the same time. One transient per state holds the inputs and ties every
 flip-flop's storage nodes (net5 and net2 of the slave, net4 and net6 of the master) to their levels
 through 10 kohm. The supply current is averaged over the second half of a 20 us hold, and the power
-that the ties deliver is added. A tie that carries over 1 nA, or an output that ends at the wrong
+that the ties deliver is added. A tie that carries over 100 nA, or an output that ends at the wrong
 level, fails the bench, so a cell left in another state cannot pass. The figure is the mean over the
 200 states. A hold of 1 ms gave the same mean as 20 us (5.2511 nW both, tick/sequencer.py alone
 at typical on the netlist of commit a3a88f3), because each transient starts from its operating
