@@ -100,6 +100,17 @@ level, fails the bench, so a cell left in another state cannot pass. The figure 
 at typical on the netlist of commit a3a88f3), because each transient starts from its operating
 point. The 200 states take 90 to 115 s of CPU.
 
+==========================  ========  ========  ========
+Netlist of commit cd3a1a6   slow      typical   fast
+==========================  ========  ========  ========
+sequencer_leakage_nw        0.262     4.734     185.0
+standin_leakage_nw          0.0225    0.458     19.65
+==========================  ========  ========  ========
+
+These come from tick/sequencer.py alone, with the timer run's model header at typical and headers
+written by hand with the kit's ss and wcs, or ff and bcs, sections at slow (0 C, 1.08 V) and fast
+(70 C, 1.32 V). Leakage through a tie reached 1.6 nA at fast.
+
 The three sg13g2_buf_1 and the clock-pin nand3_1 in tick_logic stand for cells that the netlist
 already holds. Their switching charge stays in power_logic, and their leakage is taken out of it.
 Each stand-in is run alone at the corner with its inputs held low and held high, and weighted by
