@@ -2,12 +2,12 @@
 PYTHON ?= python3
 CONFIG = signoff/timer.toml
 
-.PHONY: setup build rtl test timer signoff pending clean offset-run mismatch-corners crossings layout layout-png
+.PHONY: setup build rtl test timer signoff pending clean offset-run mismatch-corners crossings layout core-netlist layout-png
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: rtl layout
+build: rtl core-netlist
 
 rtl:
 	$(MAKE) -C rtl all
@@ -66,10 +66,12 @@ crossings: setup build
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # the layout is always drawn afresh, so a patched copy of the script never meets an older GDS
-# the whole-timer benches simulate the extraction with parallel units merged
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core.py -rd out=build/gds/tick_core.gds
+
+# the whole-timer benches simulate Magic's extraction with the parallel units merged
+core-netlist: layout
 	signoff extract signoff/core.toml tick_core
 	$(PYTHON) -m tick.reduce build/extracted/tick_core.spice build/extracted/tick_core_merged.spice
 

@@ -5,7 +5,8 @@ The plan was reviewed twice before any circuit was drawn, by reviewers who had o
 specification and the plan. Each finding below is answered in the circuits, the logic or the
 benches, and each names the test or run that covers it. The benches that carry a row of
 the specification (timer, trim, tempco, line, hold, bias_start, bias_loop) run in CI through
-``signoff run signoff/timer.toml``. The block benches (bias_tc, ring_tc, ring_trim, ring_line,
+``signoff run signoff/timer.toml``, and the core's own bias_start through ``signoff run
+signoff/core.toml``. The block benches (bias_tc, ring_tc, ring_trim, ring_line,
 ring_start, restore, cosim, reset) carry no row, so signoff run leaves them out; they were run with
 ``signoff sim`` at each corner, outside CI, and their results are recorded in Recorded runs, as is
 ``make offset-run``.
@@ -124,8 +125,86 @@ Second review
      - Mismatch alone can exceed the trim range left by the corners, and the mismatch rows run at
        typical only.
      - risks period_27c_mismatch
-     - Still open. Ten draws at typical move the period at code 13 with a sigma of 6.6 % and need
-       codes 13 to 25; all ten trim to within 0.8 %. At fast the nominal part already needs code 31,
-       so draws there would exceed the range. The range must be moved up and the ratio pairs
-       enlarged; the mismatch draws at slow and fast are listed in signoff/pending.
-     - period_27c_mismatch at typical (trim with 10 draws); signoff/pending
+     - Repaired as R4 below: larger readout and mirror pairs, and the trim range moved so that
+       every corner's nominal code lies near the middle.
+     - period_27c_mismatch with ten draws at every corner, in CI
+
+Review of the first cut
+-----------------------
+
+The first whole-timer cut was reviewed against its own CI runs. Each finding below has been
+repaired, and the run that shows the repair is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - A store of held periods let one bench read a period that another bench had simulated, so a
+       bench printed figures that it had not simulated itself.
+     - breaks the bench rules
+     - The store is removed. Every bench simulates each period that it prints, the production trim
+       included.
+     - CI run (Recorded runs, CI)
+   * - R2
+     - In a CI run the timer at typical spent 5595 time points on four ring periods, 2487 of them
+       steps under 1 ns next to clock edges, and the bench took 960 s of CPU against 600 s.
+     - risks CI time
+     - The dac bridges ramp in 37 and 30 ps, as a flip-flop output into a buf_1. Runs start at
+       xtrtol = 4 and step down on a solver stop. The sub-picosecond steps come from the unloaded
+       outputs of the clock-pin stand-in and the tick chain. With the drawn core the bench took 3103
+       s at typical, and merging the core's parallel units cut a held-period run 1.6 times.
+       The 600 s aim is not met and stays in signoff/pending (timer_cpu).
+     - Timer design notes, Solver settings and time steps; signoff/pending
+   * - R3
+     - power took the sequencer's leakage from the 25 C Liberty while the row is at 27 C, and
+       counted the leakage of the four stand-in cells twice.
+     - risks power
+     - The timer bench runs the synthesized netlist on transistors at the corner, state by state
+       over one refresh interval, and takes the stand-ins' own leakage at the corner out of
+       power_logic. The tracking flag became the count's reset state outside the cycle, which
+       removed one flip-flop (7 in all).
+     - timer bench (sequencer_leakage_nw, standin_leakage_nw, power_nw); cosim and reset at
+       typical for the new count
+   * - R4
+     - Ten draws at typical moved the untrimmed period with a sigma of 6.4 %, and the fast corner
+       clamped at code 31, so a faster draw there failed.
+     - blocks period_27c_mismatch
+     - The readout is one 8 um by 25 um unit of a 32-unit output device in common centroid, the
+       mirror 20 um by 20 um, which gave an untrimmed sigma of 2.9 %. The trim's unit capacitor is
+       4.30 fF, so that the nominal codes are 5, 13 and 25 at slow, typical and fast.
+     - period_27c_mismatch with ten draws at every corner, in CI
+   * - R5
+     - The hold bench took its first period across the opening of the hold switch, so it measured
+       the sampling pedestal (0.35 %) where the drift was -0.04 %.
+     - hides hold_drift failures
+     - The drift runs from the first whole tick period after sample falls to the last before the
+       refresh, and the pedestal is printed on its own (pedestal_mv).
+     - hold bench at fast, in CI
+   * - R6
+     - One 81.6 um cap_cmim broke the kit's largest MIM (rule MIM.g, 5625 um2).
+     - blocks DRC
+     - The hold is two 57.68 um plates of 5.000 pF each, as repeated instances.
+     - drc of signoff/core.toml, in CI
+   * - R7
+     - The trim, tempco and line benches take their periods from the bias held after reset, not
+       from a sequenced refresh.
+     - risks every period row
+     - The timer bench reads the held period from its own run and prints the difference from the
+       mean period between refreshes (refresh_vs_held_pct). Above 0.1 % the benches would have to
+       measure after a refresh.
+     - timer bench at every corner, in CI
+   * - R8
+     - On the extracted core at slow, the operating point of bias_loop failed over to a transient
+       snapshot part way up the start-up (vbias 11 mV), and the loop gain printed from it still met
+       the row.
+     - hides bias_loop failures
+     - bias_loop and bias_tc reach their operating points by a start-up in time. bias_loop takes
+       the gain from the settled answer to current steps into vbias and prints how far from settled
+       it was.
+     - bias_loop at every corner, in CI; Bias source design notes, Failures met
