@@ -91,6 +91,19 @@ The PMOS mirror is drawn as two units of 10 um by 20 um for each device, in the 
 p1 p2 p2 p1, with a dummy on vdd_bias at each end. All units of a row have the same orientation.
 The matched array and the mirror each have their own guard ring.
 
+Netlist in the whole timer
+--------------------------
+
+signoff/timer.toml simulates the core from build/extracted/tick_core_merged.spice, which ``make
+core-netlist`` writes: ``signoff extract`` gives Magic's extraction, and tick/reduce.py merges the
+units of each transistor that share gate, bulk, length and the pair of source and drain nets into
+one instance with their widths and junction terms summed (121 transistors as 23). The dummies, whose
+four pins sit on one rail, are left out, and every wiring capacitance is kept. signoff checks that the
+merged netlist is an extraction of the cell and holds Magic's wiring. On copies of the held-period
+deck at typical and code 13, the merged netlist took 183 s of CPU for 45 ms where Magic's took 292 s,
+and the settled ring period was 2.47459 ms against 2.47423 ms (+0.015 %), both from the extraction
+of commit f647009 run with ngspice alone.
+
 Results
 -------
 
