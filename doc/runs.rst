@@ -1,69 +1,69 @@
 Recorded runs
 =============
 
-Every figure here comes from the schematic (transistors with the kit's junction areas and the
-estimated wire loads in each block) and names the run that made it. ``signoff sim signoff/timer.toml
+Every figure here names the run that made it. The rows of the specification are quoted from the CI
+run of commit 00c99d6 (section CI below), ``bash .ci/run`` on a clean clone with a copy of
+shared beside it. In that run every whole-timer bench, and bias_start and bias_loop, simulate the
+drawn core as Magic extracts it, with the parallel units of each transistor merged
+(build/extracted/tick_core_merged.spice, made by ``make core-netlist``). signoff/core.toml judges
+bias_start again on Magic's own extraction. The ring, trim bank, restorer and the top-level wires
+stay schematic, with junction areas and estimated wire loads. ``signoff sim signoff/timer.toml
 BENCH --corner C --samples 0`` is written as BENCH at C. The corners are typical (tt, 1.2 V, 27 C),
-slow (ss, 1.08 V, 0 C, R and C wcs) and fast (ff, 1.32 V, 70 C, R and C bcs). The rows that
-CI judges (timer, trim, tempco, line, hold, bias_start and bias_loop, with the mismatch draws) are
-quoted from the CI run of commit b5516a3 (section CI below), whose circuits are those of this
-release; its benches set xtrtol=2 and chgtol = 1e-17 and stop a held-period run once it has
-settled. The block benches were made on commit 1dbd566 with the same analog circuits, and the
-cosim and reset runs on commit b5516a3.
+slow (ss, 1.08 V, 0 C, R and C wcs) and fast (ff, 1.32 V, 70 C, R and C bcs). The block benches
+(bias_tc, ring_tc, ring_trim, ring_line, ring_start, restore, cosim, reset) carry no row, and their
+figures are in the block notes with their runs.
 
 Whole timer
 -----------
 
 The timer bench trims at 27 C and 1.2 V, then runs from power-up through reset and two sequenced
-refreshes, and takes the mean tick period between them.
+refreshes, and takes the mean tick period between them. It also reads the period held after the
+reset tracking from its own run and compares the two.
 
 ================================  =========  =========  =========
 timer                             slow       typical    fast
 ================================  =========  =========  =========
-trim code                         9          19         31 (clamped)
-tick period (ms)                  9.949      10.065     9.857
-tick_error_pct                    -0.51      +0.65      -1.43
+trim code                         5          14         25
+period at code 13 (ms)            11.823     9.898      8.101
+tick period (ms)                  9.922      10.091     9.885
+tick_error_pct                    -0.78      +0.91      -1.15
+held period (ms)                  9.918      10.091     9.893
+refresh_vs_held_pct               +0.035     -0.033     -0.079
 ring periods per tick             4          4          4
 ring periods per refresh          100        100        100
-wall time in CI (s)               1006       1088       1027
-power_nw                          6.80       7.98       33.1
+power_nw                          1.71       6.87       191.1
 ================================  =========  =========  =========
+
+The mean period between sequenced refreshes and the period held after the reset tracking differ by
+at most 0.08 % (fast), under the 0.1 % at which the trim, tempco and line benches would have to
+measure after a sequenced refresh. At fast the first run stopped at its first solver setting and was
+repeated at xtrtol = 2 (retried_timer = 1).
 
 Power at typical, averaged over the interval from the first sequenced refresh to the second, the
 refresh included (timer at typical in CI):
 
-==============================================  ========  ========
-Item                                            nW        budget
-==============================================  ========  ========
-tick_bias, on 1 % of the time                   0.32      0.35
-tick_hold                                       0.004     0.1
-tick_ring with its mirrors and clamp            1.53      1.5
-tick_restore                                    0.32      0.3
-tick_logic: three buf_1 and the clock load      0.53      0.35
-sequencer leakage, Liberty sum                  5.28      4.8
-total, power_nw                                 7.98      8.0
-==============================================  ========  ========
+==============================================  ========
+Item (timer at typical)                         nW
+==============================================  ========
+tick_core bias source, on 1 % of the time       0.397
+tick_core hold                                  0.005
+tick_ring with its mirrors and clamp            1.417
+tick_restore                                    0.291
+tick_logic as metered                           0.482
+less the stand-ins' leakage                     -0.458
+sequencer leakage on transistors, 27 C          4.734
+total, power_nw                                 6.868
+sequencer leakage, Liberty sum at 25 C          4.834
+==============================================  ========
 
-The power row is met with 0.02 nW to spare, after two recorded attempts. Before the start-up
-injector of tick_bias was lengthened the bias block took 0.70 nW and the total was 8.49 nW (timer
-at typical on commit 8e93113); after it, 8.11 nW (CI run of commit db1aac7). The sequencer then
-dropped its rst_n term on enable and sample, an and2_1 of 0.14 nW that only the co-simulation
-needed, for a simulation-only reset state at time zero, which gave 7.98 nW (CI run of commit
-b5516a3). The sequencer and tick_logic stay over their shares. The nand4 that stands for the clock
-pins adds 0.09 nW of leakage that the Liberty sum already holds, so the total is high by that
-much.
+The row is met with 1.13 nW to spare, and under the 7.6 nW aimed at so that ring-current mismatch
+cannot take it over the limit. At fast the sequencer leaks 185 nW and the stand-ins 19.7 nW, so the
+whole timer draws 191 nW there; the power row is judged at typical only.
 
-In CI, with eight runs sharing eight cores, the timer bench took 1006 to 1088 s at each corner
-(885 to 942 s in the CI run of commit db1aac7), against the plan's 10 minutes on one thread. Run alone on an idle machine, the timer bench at
-typical took 960 s of CPU (timer at typical, commit db1aac7), so it still misses that budget. Each
-ring period takes over 1000 time points, nearly all of them at the restorer's trip, its
-sub-nanosecond clock edges and the supply's answer to them through 10 kohm; between those edges the
-10 us step limit sets the step.
-
-The sequencer leakage is the Liberty sum of the synthesized netlist (typical 1.2 V Liberty, 8
-sg13g2_dfrbpq_1 and 12 gates), printed by ``make -C rtl leakage``. The power row is judged at
-typical only. At fast the interface buffers and the clock-load cell in tick_logic leak 21.8 nW and
-the restorer 3.4 nW, so the whole timer draws 33.1 nW there (timer at fast in CI).
+The sequencer's leakage comes from its synthesized netlist on the kit's transistors at the corner,
+averaged over the 200 half-period states of one refresh interval (Sequencer design notes, section
+Leakage on transistors). The stand-in cells in tick_logic add their switching charge and not their
+leakage. The Liberty sum of the same netlist, at 25 C, is printed beside it and not counted.
 
 Period, temperature, supply and hold
 ------------------------------------
@@ -71,71 +71,69 @@ Period, temperature, supply and hold
 =======================================  =========  =========  =========
 Figure                                   slow       typical    fast
 =======================================  =========  =========  =========
-period_27c, trim.error_pct               -0.05      +0.68      -1.84
-trim code, period at code 13 (ms)        9, 10.836  19, 9.037  31, 7.379
-line.change_pct, 1.08 to 1.32 V          0.005      0.24       0.29
-tempco.deviation_pct                     0.43       0.90       0.84
-hold.drift_pct across one hold           0.13       .          0.35
+period_27c, trim.error_pct               -0.93      +0.94      -0.36
+trim code, period at code 13 (ms)        5, 11.823  14, 9.898  25, 8.101
+tempco.deviation_pct                     1.16       0.69       0.93
+tempco period at 0, 27, 50, 70 C (ms)    9.918,     10.070,    9.969,
+                                         9.903,     10.094,    9.986,
+                                         9.901,     10.113,    9.988,
+                                         9.788      10.024     9.893
+line.change_pct, 1.08 to 1.32 V          0.045      0.27       0.30
+hold.drift_pct across one hold           .          .          0.12
 =======================================  =========  =========  =========
 
-Runs: trim, line and tempco at each corner and hold at fast, all in the CI run of commit b5516a3;
-hold at slow, which no row asks for, on commit 1dbd566 (a dot is a run not made). tempco at typical
-gave 9.977, 10.068, 10.133 and 10.104 ms at 0, 27, 50 and 70 C.
+The trim, tempco and line figures are from the CI run; a dot is a run that no row asks for.
+The hold figure is ``signoff sim signoff/timer.toml hold --corner fast --samples 0`` on commit
+00c99d6, run beside the CI run, which had not reached the hold bench when this record was written.
+Code 25, the hold opened at 43.908 ms, the first whole period after it was 9.8928 ms and the last
+before the refresh 9.8805 ms (signed drift -0.125 %), the pedestal was -0.381 mV and the hold then
+moved +0.043 mV. Held-node leakage from the replicas (positive discharges the hold): switch channel
+-4.94 fA, hold-side junction +2.91 fA, readout gate +0.05 fA, in all -1.98 fA. The first hold run
+stopped at its first solver setting and was repeated.
 
-At fast the untrimmed period is 26 % short, more than the -21 % that the plan allowed for the R and C
-corners, so the production trim clamps at code 31 and leaves -1.8 %. The trim range has to be moved
-up, or its step made finer at the top, before the mismatch rows at fast can pass.
-
-Held-node leakage at fast, from the replicas in the hold bench (positive discharges the hold): switch
-channel -4.04 fA, hold-side junction +2.97 fA, readout gate -0.10 fA, in all -1.17 fA. The hold moved
--0.31 mV over the hold (hold at fast in CI). The kit's cap_cmim model has no leakage element, so the capacitor's own
-leakage is not simulated.
-
-Temperature coefficients and the resistor mix
----------------------------------------------
-
-=============================  ===========  ===========  ===========
-Figure                         slow         typical      fast
-=============================  ===========  ===========  ===========
-TC(Q), ring_tc (ppm/K)         3403         3461         3291
-TC(I), bias_tc (ppm/K)         3397         3364         3324
-=============================  ===========  ===========  ===========
-
-TC(Q) is taken with 0.3 nA injected into the ring. TC(I) is taken with the committed resistor, 3.88
-Mohm of rppd in series with 0.39 Mohm of rhigh, so rhigh carries 9 % of the resistance. The bias
-current moves by about 27 ppm/K for each percent of rhigh; the all-rppd and all-rhigh ends were
-3106 and 5784 ppm/K at typical (bias_tc on copies of tick_bias with one resistor type, not kept).
-The mix was frozen with TC(I) 100 ppm/K below TC(Q) at typical, which the tempco run shows as a
-0.4 % rise from 27 to 70 C. Matching at typical needs rhigh near 13 %, which is the next step.
-
-Blocks
-------
+Bias source and core
+--------------------
 
 =============================================  =========  =========  =========
 Figure                                         slow       typical    fast
 =============================================  =========  =========  =========
-bias current per branch, bias_loop (nA)        8.68       10.67      13.80
-bias_loop.gain_db                              -8.79      -8.79      -8.79
-bias_start.error_pct                           0.0004     0.0003     0.0001
-bias off current, bias_start (pA)              0.09       0.27       4.8
-readout current, bias_start (nA)               0.271      0.334      0.433
-ring period at 0.3 nA, ring_tc (ms)            2.688      2.500      2.296
-ring line change at 0.3 nA, ring_line (%)      0.27       0.24       0.19
-ring power at 0.3 nA, ring_tc (nW)             1.24       1.38       1.53
-trim range code 31 / code 0, ring_trim         1.799      1.778      1.759
-ring settled after power-up, ring_start (ms)   24.8       21.4       18.2
-restore energy per edge (fJ)                   28.8       50.4       100
-restore power at 800 edges/s (nW)              0.15       0.30       3.34
-restore thresholds rising / falling (V)        0.38/0.36  0.28/0.25  0.16/0.12
+bias_start.error_pct, merged extraction        0.0075     0.0020     0.00092
+bias_start.error_pct, Magic's extraction       0.0049     0.0020     0.00095
+readout current, bias_start (nA)               0.250      0.309      0.402
+bias_loop.gain_db                              -8.31      -8.33      -8.36
+bias current per branch, bias_loop (nA)        8.01       9.88       12.84
 =============================================  =========  =========  =========
 
-Runs: bias_loop, bias_start, bias_tc, ring_tc, ring_line, ring_trim, ring_start and restore at each
-corner. ring_trim is monotonic over all 32 codes at every corner. Of these only bias_loop and
-bias_start carry rows, so only they run again in CI; the others are recorded here.
+The first row is bias_start in signoff/timer.toml, the second the same deck in signoff/core.toml on
+Magic's extraction alone (SIGNOFF PASS, with DRC clean, LVS matched, 69988 um2 and 4136 fF of
+wiring). signoff noted that the operating point of core_start converged only by ngspice's transient
+fallback. That point is the off state before enable rises, from which the deck starts the bias
+up in time, so the row reads the start-up and not that point.
 
-The cosim bench (restorer and sequencer on a 1 ms triangle, at each corner) counted 4 ring periods
-per tick and 100 per refresh, and ended tracking on the second rising clock edge after reset for a
-release with the clock low and with it high.
+Mismatch
+--------
+
+Ten fixed-seed draws at each corner in the same CI run (tempco at typical only, as its row asks):
+
+===================  ===========================  ===========================  ===========================
+Figure               slow                         typical                      fast
+===================  ===========================  ===========================  ===========================
+trim.error_pct       -0.91 to +0.47 %             -0.91 to +0.87 %             -1.29 to -0.14 %
+trim code            3 to 6                       11 to 15                     21 to 26
+period at code 13    11.59 to 12.55 ms (sigma     9.70 to 10.51 ms (sigma      7.95 to 8.60 ms (sigma
+                     2.6 %)                       2.6 %)                       2.6 %)
+bias_start           at most 0.0097 %             at most 0.0024 %             at most 0.0012 %
+readout current      0.238 to 0.253 nA            0.295 to 0.312 nA            0.386 to 0.405 nA
+tempco               .                            0.44 to 1.37 %                      .
+===================  ===========================  ===========================  ===========================
+
+Every corner's nominal code plus three sigma of the draws lies inside 0 to 31 (fast: 25 and a
+sigma of 1.75 codes).
+
+``make mismatch-corners`` runs tempco with ten draws at slow and at fast, outside CI. Its fast half
+ran on the schematic core before the core was drawn and gave deviations of 0.515 to 1.72 % over
+the ten draws. At about 20 minutes of CPU for each draw and corner on the drawn core, it has not been
+run again, and its slow half has not been run at all. Both stand in signoff/pending.
 
 Crossings
 ---------
@@ -165,70 +163,56 @@ configuration. The restore bench at slow and 1.32 V first left its latch high af
 operating point, so that the first clock edge was a fall; the bench now starts the latch low (a bench
 fault, not a block fault).
 
-Mismatch
---------
-
-Ten fixed-seed draws at typical, trim and tempco in the CI run of commit b5516a3 and bias_start on
-commit 1dbd566 (``signoff sim signoff/timer.toml BENCH --corner typical --samples 10``):
-
-===========================  ==================================================
-Bench                        Result over the ten draws
-===========================  ==================================================
-trim                         error_pct -0.78 to +0.72 %, codes 13 to 25, period
-                             at code 13 8.11 to 9.92 ms (sigma 0.60 ms)
-bias_start                   error_pct at most 0.0005 %, readout 0.316 to
-                             0.367 nA (sigma 5 %)
-tempco                       deviation_pct 0.37 to 2.11 %, worst at 0 C or 70 C
-                             by draw, codes 13 to 25
-===========================  ==================================================
-
 Readout offset
 --------------
 
 ``make offset-run`` (outside CI) puts 3 mV in series with the source of the hold readout on a copy
 of the project, which stands for a 3 mV threshold offset of the bias output and readout pair, and
-runs tempco at typical. The trim chose code 12 instead of 19, and the period was 9.971, 9.943, 9.927
-and 9.825 ms at 0, 27, 50 and 70 C, a deviation of 1.19 % (worst at 70 C) against 0.87 % without
-the offset. The offset moved the 70 C point by -1.6 % against the 27 C value, about 0.5 % per mV,
-near the plan's 0.37 % per mV.
+runs tempco at typical on the schematic core. On commit b5516a3, with the earlier 4 um by 12.5 um
+readout, the trim chose code 12 instead of 19, and the period was 9.971, 9.943, 9.927 and 9.825 ms
+at 0, 27, 50 and 70 C, a deviation of 1.19 % (worst at 70 C) against 0.87 % without the offset. The
+offset moved the 70 C point by -1.6 % against the 27 C value, about 0.5 % per mV, near the plan's
+0.37 % per mV. It has not been run again with the present readout.
 
-Reset
------
+Reset and sequencing
+--------------------
 
-The reset bench (D4), outside CI, releases a 20 us reset 20 us after power-up, with the hold at 0
-V, for two starting phases of the ring (reset at slow and at fast, commit b5516a3). At slow,
-tracking lasted 7.82 and 7.91 ms, the hold reached 0.4557 V and the tick period then was 9.949 ms
-in both. At fast, tracking lasted 3.15 and 3.34 ms, the hold reached 0.2661 V and the period was
-9.860 and 9.859 ms. The clock was high at release in both runs, because the ring had not started
-yet; the tracking logic for a release with the clock low is shown by the cosim bench, which on
-commit b5516a3 counted 4 ring periods per tick, 100 per refresh and two rising clock edges of
-tracking for each release at every corner.
+With seven flip-flops (commit c741fa6), cosim at typical counted 4 ring periods per tick and 100 per
+refresh, and tracking ended on the second rising clock edge for a release with the clock low and
+with it high. reset at typical tracked for 6.252 ms with either ring node leading, left the hold at
+0.3676 V and gave a tick period of 10.093 ms. With the earlier tracking flip-flop (commit b5516a3)
+cosim gave the same counts at slow and fast, and reset at slow tracked for 7.82 and 7.91 ms and at
+fast for 3.15 and 3.34 ms. The seven-flip-flop sequencer has not been run through cosim and reset at
+slow and fast.
 
-Planted fault
--------------
+Planted faults
+--------------
 
-tests/faults/bias_k_ratio.patch draws the second device of the beta multiplier at a third of its
-width, so K is 2. On a copy of the project, bias_loop at typical gave -4.0 dB against the limit of
--6 dB. CI plants it through the [[fault]] entry of signoff/timer.toml.
+tests/faults/bias_k_ratio.patch enters the second device of the beta multiplier at a third of its
+width in both the schematic and the layout table, so the drawing still matches and K is 2. On a
+patched copy of commit 3ca7524, drawn and extracted, bias_loop at typical gave -3.12 dB against the
+limit of -6 dB. signoff/timer.toml plants it through its [[fault]] entry, which rebuilds the merged
+extraction (``make core-netlist``).
+
+tests/faults/readout_gate_on_mid.patch joins the readout gate to mid instead of the hold in the layout
+script. signoff/core.toml plants it, and LVS caught it in the CI run of commit 00c99d6.
 
 CI
 --
 
-``bash .ci/run`` on a clean clone of commit 83212fc, with an empty HOME and a copy of shared beside
-it, on 8 cores: 1669 s wall, 86 tests passed, and ``signoff run signoff/timer.toml`` ended SIGNOFF
-OPEN with 12 of 20 spec items passed; the 8 failing items are the rows whose benches are not built
-(model, sequencer, flow), all on the pending list. The fault bias_k_ratio was caught (bias_loop
--3.96 to -4.05 dB). Every figure equals that of the CI run of commit b5516a3, which the tables above
-quote; 33 held periods were read back from other benches of the run (cached_NAME = 1) and no run was
-repeated with the careful solver settings. Wall time of each bench run, with eight runs sharing the
-cores: timer 934 to 1050 s, hold 537 s; the bench runs took 10051 s in all, against 13869 s in the
-run of commit b5516a3, which read nothing back (2231 s wall, 12 of 20 items passed).
+``bash .ci/run`` on a clean clone of commit 00c99d6, with an empty HOME and a copy of shared beside
+it, on 8 cores, started at 17:35. make build and make test passed (138 tests), and ``signoff run
+signoff/core.toml`` ended SIGNOFF PASS (DRC, LVS, extraction, bias_start at every corner, the layout
+fault caught). After two hours ``signoff run signoff/timer.toml`` had finished the timer, trim,
+tempco, line, bias_start and bias_loop benches at every corner with their draws, every row met, and
+was still running hold and the bias_k_ratio fault, so its verdict and wall time are not recorded
+here. The timer runs took about 50 minutes each at slow and typical and over 70 at fast, where the
+first solver setting stopped and the run was repeated; a trim run took 8 to 13 minutes and a tempco
+run about 25, with eight runs sharing the cores. Ten of the first 108 ngspice runs were repeated at
+the next solver setting, most after stopping near 5 ms at the restorer's first trip. CI therefore
+takes far more than the 30 minutes aimed at, and close to the two hours that a landing allows;
+signoff/pending keeps this under timer_cpu. The benches now run the longest first (timer, hold,
+tempco), so that the hold run no longer starts last.
 
-CI on a clean clone of commit 5bbfb13, which only merges two repeated constants of the harness
-(the decks are unchanged), took 1759 s, passed 86 tests, ended SIGNOFF OPEN with 12 of 20 items
-passed, read back 33 held periods, and printed the same figures as the run of commit 83212fc.
-
-The CI run of commit db1aac7, before the sequencer change, took 2029 s and ended SIGNOFF OPEN with 11
-of 20 items passed, power at 8.11 nW. An earlier CI run of commit f2e265d, on another day, took 1709
-s. The same benches on another host (commit 5a99b44) ran past their time-outs, which Whole timer,
-Failures met (doc/notes/) records with the change that followed.
+The CI run of commit cbe2016 and earlier, on the schematic core with a store of held periods, took
+1683 to 2629 s.

@@ -10,50 +10,60 @@ switched off, and a matched sg13_hv readout on the held gate feeds a three-stage
 near 400 Hz until the next refresh, 250 ms later. The ring's swing is clamped to a level that rises
 with temperature, so the charge per period tracks the bias current. A regenerative restorer brings
 one ring node to the supply, and a sequencer divides the ring by four for the tick and schedules
-the refresh. A five-bit capacitor trim, set once at 27 C, takes out the process spread.
+the refresh. A five-bit capacitor trim, set once at 27 C, takes out the process spread. The bias
+source and the hold are drawn as one cell, tick_core.
 
 ```
           enable, sample
-   +--------------------------+------------------+
-   |                          v                  |
-+--------+  vbias  +-----------+  iring  +-----------+  ring  +--------------+  clock  +----------------+
-|tick_   |-------->| tick_hold |-------->| tick_ring |------->| tick_restore |-------->| tick_sequencer |--> tick
-|bias    |         | hv stack, |         | 3 starved |        | regenerative |         | SystemVerilog, |
-|beta    |         | 10 pF,    |         | stages,   |        | latch, kit   |         | d_cosim        |
-|mult.   |         | readout   |         | ptat clamp|        | inverter     |         +----------------+
-+--------+         +-----------+         +-----------+                                   |    |
-   ^                                      load0..2 |  <-- 3 x tick_trim <-- trim[4:0]    |    |
-   +----------------------------------------------------------------------- enable ------+    |
-                                    sample <--------------------------------------------------+
+   +-----------------------------------+
+   |                                   |
++--v------------------------+  iring  +-----------+  ring  +--------------+  clock  +----------------+
+| tick_core (drawn)         |-------->| tick_ring |------->| tick_restore |-------->| tick_sequencer |--> tick
+| beta multiplier, hv stack,|         | 3 starved |        | regenerative |         | SystemVerilog, |
+| 10 pF hold, readout       |         | stages,   |        | latch, kit   |         | d_cosim        |
++---------------------------+         | ptat clamp|        | inverter     |         +----------------+
+   ^                                  +-----------+        +--------------+             |    |
+   |                              load0..2 |  <-- 3 x tick_trim <-- trim[4:0]           |    |
+   +----------------------------------------------------------------------- enable -----+    |
+                                    sample <-------------------------------------------------+
 ```
 
 ## Results
 
-Schematic figures from the CI run of commit b5516a3 (`signoff run signoff/timer.toml`, ten
-fixed-seed draws for the mismatch rows), recorded with the block runs in Recorded runs (doc/); the row names
-are those of the specification.
+Figures from the CI run of commit 00c99d6 (`bash .ci/run` on a clean clone, `signoff run` of both
+configurations, ten fixed-seed draws for the mismatch rows), recorded with the other runs in
+Recorded runs (doc/); the row names are those of the specification. Every row below simulates the
+drawn core as extracted (Magic's extraction of tick_core with the parallel units of each transistor
+merged); the ring, the trim bank, the restorer and the wires between blocks are schematic, with
+junction areas and estimated wire loads. The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V,
+0 C, R and C worst case) and fast (ff, 1.32 V, 70 C, R and C best case).
 
 | Row | Limit | slow | typical | fast | Bench |
 |---|---|---|---|---|---|
-| function_typical, function: tick period between two sequenced refreshes | 2 % at typical, 10 % | -0.51 % | +0.65 % | -1.43 % | timer |
-| period_27c after the production trim | 2 % | -0.05 % (code 9) | +0.68 % (code 19) | -1.84 % (code 31, clamped) | trim |
-| tempco, 0 to 70 C | 5 % | 0.43 % | 0.90 % | 0.84 % | tempco |
-| tempco_mismatch, 10 draws at typical | 5 % | | at most 2.11 % | | tempco |
-| period_27c_mismatch, 10 draws at typical | 2 % | | -0.78 to +0.72 % | | trim |
-| line, 1.08 to 1.32 V | 3 % | 0.005 % | 0.24 % | 0.29 % | line |
-| hold_drift over one 250 ms hold | 2 % at fast | | | 0.35 % | hold |
-| power at 1.2 V | 8 nW at typical | | 7.98 nW | | timer |
-| bias_start, 2 ms after enable | 1 % | 0.0004 % | 0.0003 % | 0.0001 % | bias_start |
-| bias_loop gain | -6 dB | -8.79 dB | -8.79 dB | -8.79 dB | bias_loop |
+| function_typical, function: tick period between two sequenced refreshes | 2 % at typical, 10 % | -0.78 % | +0.91 % | -1.15 % | timer |
+| period_27c after the production trim | 2 % | -0.93 % (code 5) | +0.94 % (code 14) | -0.36 % (code 25) | trim |
+| period_27c_mismatch, 10 draws | 2 % | -0.91 to +0.47 % | -0.91 to +0.87 % | -1.29 to -0.14 % | trim |
+| tempco, 0 to 70 C | 5 % | 1.16 % | 0.69 % | 0.93 % | tempco |
+| tempco_mismatch, 10 draws at typical | 5 % | | 0.44 to 1.37 % | | tempco |
+| line, 1.08 to 1.32 V | 3 % | 0.045 % | 0.27 % | 0.30 % | line |
+| hold_drift over one 250 ms hold | 2 % at fast | | | 0.12 % (a) | hold |
+| power at 1.2 V | 8 nW at typical | | 6.87 nW | | timer |
+| bias_start, 2 ms after enable | 1 % | 0.0075 % | 0.0020 % | 0.00092 % | bias_start |
+| bias_start_mismatch, 10 draws | 1 % | at most 0.0097 % | at most 0.0024 % | at most 0.0012 % | bias_start |
+| bias_loop gain | -6 dB | -8.31 dB | -8.33 dB | -8.36 dB | bias_loop |
+| bias_start of signoff/core.toml, Magic's extraction alone | 1 % | 0.0049 % | 0.0020 % | 0.00095 % | core_start |
 
-The model, the sequencer's own
-bench and flow, and the drawn core are not built yet, and signoff/pending lists them with every row
-still open.
+The tempco_stretch row (2.5 %) is printed and gates nothing. The model, the jitter estimate, the
+sequencer's own bench and flow and the datasheet are not built yet, and signoff/pending lists them
+with every row still open. In that CI run `signoff run signoff/core.toml` ended SIGNOFF PASS and
+`signoff run signoff/timer.toml` had judged every row above except hold_drift when this record was
+written, all met. (a) hold at fast by `signoff sim` on the same commit, beside the CI run, which had
+not reached the hold bench then; the full CI wall time is still to be recorded.
 
-Figures come from the schematic (transistors, with junction areas and estimated wire loads) at the
-corners of the specification: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, R and C worst
-case) and fast (ff, 1.32 V, 70 C, R and C best case). The core is not drawn yet. Rows still open are
-listed in signoff/pending, which CI prints.
+The drawn core is 337.8 um by 207.2 um, 69988 um2 (tick_core.area_um2 from signoff), with 4136 fF
+of extracted wiring. It passes the kit's DRC deck and matches its schematic.
+
+![tick_core layout](doc/tick_core.png)
 
 ## Pins
 
@@ -71,27 +81,28 @@ stopped gives no clock and so asks for no refresh, and only rst_n restarts it.
 ## Use
 
 Two commands do all the set-up on a fresh machine of this project's kind (Debian with ngspice,
-Icarus Verilog, Yosys, the IHP SG13G2 kit under PDK_ROOT and the `signoff` command):
+Icarus Verilog, Yosys, KLayout, the IHP SG13G2 kit under PDK_ROOT and the `signoff` command):
 
-    make timer    # builds the sequencer, trims and runs the whole timer at typical: tick period and power
+    make timer    # builds the sequencer and the core, trims and runs the whole timer at typical
     make test     # builds and passes the tests
 
-`signoff run signoff/timer.toml` judges every row of the specification at every corner. `signoff` is
-a tool that this project needs and does not contain. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. CI (`bash .ci/run`) builds everything, runs `make test` and
-`signoff run signoff/timer.toml`, and prints signoff/pending. On 8 cores a whole CI run took 1759 s
-(commit 5bbfb13) and ended SIGNOFF OPEN: every failing item was on the pending list, and the
-planted fault was caught. signoff run runs only the benches that carry a row, so the block benches
-are recorded runs of `signoff sim` in Recorded runs (doc/).
+`signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. `signoff run signoff/core.toml` judges the drawn core (DRC, LVS,
+extraction and its own bias_start row), and `signoff run signoff/timer.toml` judges every row of the
+specification at every corner. CI (`bash .ci/run`) builds everything, runs `make test`, signs off
+both configurations and prints signoff/pending. signoff run runs only the benches that carry a
+row, so the block benches, `make crossings` and `make mismatch-corners` are recorded runs in
+Recorded runs (doc/).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, and the top level tick_timer |
+| layout/ | the klayout.db script that draws tick_core, and the script of its picture |
 | rtl/ | tick_sequencer.sv, its synthesis script and Makefile |
 | benches/ | plain ngspice decks, and the Python command benches of the whole timer |
-| tick/ | production trim, waveform measurements, the whole-timer harness and its store of held periods, leakage sum |
-| signoff/ | timer.toml, the copied limits, pending |
+| tick/ | production trim, waveform measurements, the whole-timer harness, the sequencer's leakage on transistors, the Liberty leakage sum, the merge of the core's extraction |
+| signoff/ | timer.toml and core.toml, the copied limits, pending |
 | tests/ | pytest, tests/cases/, tests/faults/ |
-| doc/ | design review, changes from the published timer, block notes, recorded runs |
+| doc/ | design review, changes from the published timer, block notes, recorded runs, the core's picture |
