@@ -84,7 +84,7 @@ hold.drift_pct across one hold           .          .          0.12
 
 The trim, tempco and line figures are from the CI run; a dot is a run that no row asks for.
 The hold figure is ``signoff sim signoff/timer.toml hold --corner fast --samples 0`` on commit
-00c99d6, run beside the CI run, which had not reached the hold bench when this record was written.
+00c99d6, run beside the CI run, which had not reached the hold bench then. The CI run's own hold gave the same drift, 0.1246 %.
 Code 25, the hold opened at 43.908 ms, the first whole period after it was 9.8928 ms and the last
 before the refresh 9.8805 ms (signed drift -0.125 %), the pedestal was -0.381 mV and the hold then
 moved +0.043 mV. Held-node leakage from the replicas (positive discharges the hold): switch channel
@@ -203,14 +203,14 @@ CI
 ``bash .ci/run`` on a clean clone of commit 00c99d6, with an empty HOME and a copy of shared beside
 it, on 8 cores, started at 17:35. make build and make test passed (138 tests), and ``signoff run
 signoff/core.toml`` ended SIGNOFF PASS (DRC, LVS, extraction, bias_start at every corner, the layout
-fault caught). After two hours ``signoff run signoff/timer.toml`` had finished the timer, trim,
-tempco, line, bias_start and bias_loop benches at every corner with their draws, every row met, and
-was still running hold and the bias_k_ratio fault, so its verdict and wall time are not recorded
-here. The timer runs took about 50 minutes each at slow and typical and over 70 at fast, where the
+fault caught). ``signoff run signoff/timer.toml`` ended SIGNOFF OPEN after 7732 s with 12 of 20 spec items
+passed: every row was met, and the 8 that failed are the rows of the model, the sequencer bench and
+the flow, which are not built and stand in signoff/pending. The bias_k_ratio fault was caught
+(bias_loop -3.01 to -3.27 dB). The whole CI run took 7820 s. The timer runs took about 50 minutes each at slow and typical and over 70 at fast, where the
 first solver setting stopped and the run was repeated; a trim run took 8 to 13 minutes and a tempco
 run about 25, with eight runs sharing the cores. Ten of the first 108 ngspice runs were repeated at
 the next solver setting, most after stopping near 5 ms at the restorer's first trip. CI therefore
-takes far more than the 30 minutes aimed at, and close to the two hours that a landing allows;
+takes far more than the 30 minutes aimed at, and more than the two hours that a landing allows;
 signoff/pending keeps this under timer_cpu. The benches now run the longest first (timer, hold,
 tempco), so that the hold run no longer starts last.
 

@@ -46,7 +46,7 @@ junction areas and estimated wire loads. The corners are typical (tt, 1.2 V, 27 
 | tempco, 0 to 70 C | 5 % | 1.16 % | 0.69 % | 0.93 % | tempco |
 | tempco_mismatch, 10 draws at typical | 5 % | | 0.44 to 1.37 % | | tempco |
 | line, 1.08 to 1.32 V | 3 % | 0.045 % | 0.27 % | 0.30 % | line |
-| hold_drift over one 250 ms hold | 2 % at fast | | | 0.12 % (a) | hold |
+| hold_drift over one 250 ms hold | 2 % at fast | | | 0.12 % | hold |
 | power at 1.2 V | 8 nW at typical | | 6.87 nW | | timer |
 | bias_start, 2 ms after enable | 1 % | 0.0075 % | 0.0020 % | 0.00092 % | bias_start |
 | bias_start_mismatch, 10 draws | 1 % | at most 0.0097 % | at most 0.0024 % | at most 0.0012 % | bias_start |
@@ -56,9 +56,10 @@ junction areas and estimated wire loads. The corners are typical (tt, 1.2 V, 27 
 The tempco_stretch row (2.5 %) is printed and gates nothing. The model, the jitter estimate, the
 sequencer's own bench and flow and the datasheet are not built yet, and signoff/pending lists them
 with every row still open. In that CI run `signoff run signoff/core.toml` ended SIGNOFF PASS and
-`signoff run signoff/timer.toml` had judged every row above except hold_drift when this record was
-written, all met. (a) hold at fast by `signoff sim` on the same commit, beside the CI run, which had
-not reached the hold bench then; the full CI wall time is still to be recorded.
+`signoff run signoff/timer.toml` ended SIGNOFF OPEN, with every row above met, the bias_k_ratio
+fault caught (bias_loop -3.01 to -3.27 dB) and only the rows of parts not yet built failing, all on
+the pending list. The whole CI run took 7820 s, far over the 30 minutes aimed at (signoff/pending,
+timer_cpu).
 
 The drawn core is 337.8 um by 207.2 um, 69988 um2 (tick_core.area_um2 from signoff), with 4136 fF
 of extracted wiring. It passes the kit's DRC deck and matches its schematic.
