@@ -35,11 +35,12 @@ offset-run: setup build
 	cd build/offset-run && patch -p1 < ../../tests/cases/readout_offset.patch
 	cd build/offset-run && $(MAKE) -C rtl all && signoff sim $(CONFIG) tempco --corner typical --samples 0 --out out
 
-# tempco with ten mismatch draws at slow and at fast, outside CI (over an hour on four cores)
+# tempco with ten mismatch draws at slow and at fast, outside CI
+JOBS ?= 4
 mismatch-corners: setup build
 	rm -rf build/mismatch-corners && mkdir -p build/mismatch-corners
 	for corner in slow fast; do \
-		signoff sim $(CONFIG) tempco --corner $$corner --samples 10 -j 4 \
+		signoff sim $(CONFIG) tempco --corner $$corner --samples 10 -j $(JOBS) \
 			--out build/mismatch-corners/$$corner > build/mismatch-corners/$$corner.txt 2>&1; \
 		status=$$?; cat build/mismatch-corners/$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
 	done

@@ -25,7 +25,7 @@ REPLICAS = [
 ]
 LEAKS = ("i(vm_inner)", "i(vm_junction)", "i(vm_gate)")
 
-# the ring takes up to about 25 ms to settle after power-up, so reset tracks until it has
+# at fast the first settled tick period starts 28 to 32 ms after power-up, so reset tracks past it
 RELEASE = 40e-3
 
 # the pedestal is read from just before sample falls to when mid, pulled to vdd, has settled; the
@@ -39,10 +39,13 @@ def main():
     code, centre_period = bench.production_trim(corner)
     bench.emit("code", code)
 
+    def refreshed(record):
+        return bool(measure.sequenced_refreshes(record["time"], record["v(xtimer.sample)"], corner.vdd, RELEASE))
+
     stop = bench.run_length(code, centre_period, 106, RELEASE)
     data = bench.run_timer(corner, "hold", code, corner.temp, corner.vdd, stop, release=RELEASE,
                            abstol=1e-16, extra_lines=REPLICAS,
-                           extra_saves=LEAKS + ("v(xtimer.xcore.hold)",))
+                           extra_saves=LEAKS + ("v(xtimer.xcore.hold)",), until=refreshed)
     time = data["time"]
     refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, RELEASE)
     if not refreshes:

@@ -18,9 +18,14 @@ def main():
     bench.emit("code", code)
     bench.emit("centre_period_ms", centre_period * 1e3)
 
-    # two sequenced refreshes come about 202 ring periods after reset
+    # two sequenced refreshes come about 202 ring periods after reset; the run stops once the second
+    # has started
+    def refreshed_twice(record):
+        sample = record["v(xtimer.sample)"]
+        return len(measure.sequenced_refreshes(record["time"], sample, corner.vdd, bench.RELEASE)) >= 2
+
     stop = bench.run_length(code, centre_period, 206)
-    data = bench.run_timer(corner, "timer", code, corner.temp, corner.vdd, stop)
+    data = bench.run_timer(corner, "timer", code, corner.temp, corner.vdd, stop, until=refreshed_twice)
     time = data["time"]
     refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, bench.RELEASE)
     if len(refreshes) < 2:
@@ -34,7 +39,7 @@ def main():
 
     # the trim, tempco and line benches read the bias held after reset tracking, as here before the
     # first sequenced refresh
-    held = bench.held_period_in_run(ticks, bench.trimmed_longest(code, centre_period), "timer")
+    held = bench.held_period_in_run(data, corner.vdd, "timer")
     bench.emit("held_period_ms", held * 1e3)
     bench.emit("refresh_vs_held_pct", measure.error_pct(period, held))
 

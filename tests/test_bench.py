@@ -1,3 +1,9 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from tick import bench
@@ -46,15 +52,14 @@ def test_solver_steps_tighten_to_the_careful_settings():
         bench.solver_options(step=len(bench.SOLVER_STEPS))
 
 
-def test_run_timer_steps_down_after_a_solver_stop(monkeypatch, tmp_path, capsys):
-    data = tmp_path / "run.txt"
-    data.write_text(" time v(tick)\n 0 0\n 1e-3 1.2\n")
+def test_run_timer_steps_down_after_a_solver_stop(monkeypatch, capsys):
+    data = {"time": [0.0, 1e-3], "v(tick)": [0.0, 1.2]}
     tried, names = [], []
 
     def deck(corner, name, code, temp, vdd, stop, options):
         return options, ["v(tick)"]
 
-    def run(corner, name, text):
+    def run(corner, name, text, vectors, until):
         tried.append(text)
         names.append(name)
         if len(tried) < 3:
@@ -71,10 +76,66 @@ def test_run_timer_steps_down_after_a_solver_stop(monkeypatch, tmp_path, capsys)
 
 
 def test_run_timer_fails_when_the_careful_settings_stop(monkeypatch):
-    def run(corner, name, text):
+    def run(corner, name, text, vectors, until):
         raise bench.SolverStop("stopped")
 
     monkeypatch.setattr(bench, "timer_deck", lambda *args, options: (options, ["v(tick)"]))
     monkeypatch.setattr(bench, "run_deck", run)
     with pytest.raises(bench.SolverStop):
         bench.run_timer(None, "held", 13, 27.0, 1.2, 1e-3)
+
+
+# a stand-in for ngspice: writes the header of a binary rawfile, then one point of time and v(tick)
+# every millisecond of wall time, v(tick) rising by 0.1 V a point, until it is stopped or reaches
+# the count given in the deck
+STAND_IN = """#!PYTHON
+import struct, sys, time
+arguments = sys.argv[1:]
+raw, log, deck = arguments[arguments.index("-r") + 1], arguments[arguments.index("-o") + 1], arguments[-1]
+count = int(open(deck).read().split()[0])
+names = ["time", "v(tick)"]
+header = ["Title: * stand-in", "Flags: real", "No. Variables: 2", "No. Points: 0", "Variables:"]
+header += [f"\\t{index}\\t{name}\\tvoltage" for index, name in enumerate(names)] + ["Binary:"]
+open(log, "w").write("Circuit: * stand-in\\n")
+with open(raw, "wb", buffering=0) as stream:
+    stream.write(("\\n".join(header) + "\\n").encode())
+    for point in range(count):
+        stream.write(struct.pack("<2d", point * 1e-3, point * 0.1))
+        time.sleep(0.001)
+"""
+
+
+@pytest.fixture
+def stand_in(monkeypatch, tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(STAND_IN.replace("PYTHON", sys.executable))
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(bench, "POLL_SECONDS", 0.05)
+    monkeypatch.setattr(bench, "link_sequencer", lambda folder: None)
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    return bench.Corner("typical", "tt", 27.0, 1.2, run_folder, Path("header"), Path("netlist"))
+
+
+def test_run_deck_stops_once_the_record_holds_the_measurement(stand_in):
+    data = bench.run_deck(stand_in, "run", "100000\n", ["v(tick)"],
+                          until=lambda record: record["v(tick)"][-1] >= 1.0)
+    assert data["v(tick)"][-1] >= 1.0
+    assert data["time"].size < 100000
+    assert np.diff(data["v(tick)"]) == pytest.approx(0.1)
+
+
+def test_run_deck_reads_a_whole_run(stand_in):
+    data = bench.run_deck(stand_in, "run", "20\n", ["v(tick)"])
+    assert data["time"].size == 20
+    assert data["v(tick)"][-1] == pytest.approx(1.9)
+
+
+def test_run_deck_returns_a_run_that_ended_before_its_test_held(stand_in):
+    data = bench.run_deck(stand_in, "run", "20\n", ["v(tick)"], until=lambda record: False)
+    assert data["time"].size == 20
+    with pytest.raises(bench.BenchError):
+        bench.run_deck(stand_in, "run", "20\n", ["v(sample)"])

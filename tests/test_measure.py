@@ -50,31 +50,54 @@ def test_mean_period_needs_two_edges():
         measure.mean_period([1.0, 5.0], 2.0, 6.0)
 
 
-def test_settled_period_reads_the_last_whole_period():
-    # a start-up period of 7 ms, then 9 ms periods: the last one is the answer, not twice it
-    edges = [0.001, 0.004, 0.011, 0.020, 0.029, 0.038]
-    assert measure.settled_period(edges, 0.002, 0.05) == pytest.approx(9e-3)
+def ring(periods, start=0.0):
+    """Clock rises with the given ring periods, and a tick rise 2 ns after every fourth of them."""
+    clocks = start + np.concatenate(([0.0], np.cumsum(periods)))
+    return clocks[::4] + 2e-9, clocks
 
 
-def test_settled_period_is_none_while_settling():
-    # 9.0 then 9.1 ms differ by 1.1 %; the same pair agrees within a looser tolerance
-    edges = [0.0, 0.009, 0.0181]
-    assert measure.settled_period(edges, -1.0, 0.05) is None
-    assert measure.settled_period(edges, -1.0, 2.0) == pytest.approx(9.1e-3)
-    # either order of a short and a long period is unsettled
-    assert measure.settled_period([0.0, 0.0091, 0.0181], -1.0, 0.05) is None
+def test_first_settled_period_after_a_start_up():
+    # ring periods settle from 3 % long towards 2.5 ms; the first tick period whose four ring periods
+    # agree within 0.02 % is 10.0004 ms, not 2.5 ms or twice the answer
+    periods = 2.5e-3 * (1 + 0.03 * np.exp(-np.arange(40) / 3.0))
+    ticks, clocks = ring(periods)
+    period, start = measure.first_settled_period(ticks, clocks, 0.0, 0.02)
+    first = int(round(start / 2.5e-3)) // 4 * 4
+    assert period == pytest.approx(periods[first:first + 4].sum(), rel=1e-9)
+    assert period == pytest.approx(10e-3, rel=5e-4)
+    spread = periods[first:first + 4]
+    assert 100 * (spread.max() - spread.min()) / spread.mean() <= 0.02
+    earlier = periods[first - 4:first]
+    assert 100 * (earlier.max() - earlier.min()) / earlier.mean() > 0.02
 
 
-def test_settled_period_uses_only_edges_after_release():
-    edges = [0.0, 0.001, 0.010, 0.019]
-    assert measure.settled_period(edges, 0.0005, 0.05) == pytest.approx(9e-3)
+def test_first_settled_period_is_none_while_settling():
+    # short and long ring periods in either order are unsettled
+    for periods in ([2.5e-3, 2.6e-3] * 6, [2.6e-3, 2.5e-3] * 6):
+        ticks, clocks = ring(np.array(periods))
+        assert measure.first_settled_period(ticks, clocks, 0.0, 0.02) is None
+        assert measure.first_settled_period(ticks, clocks, 0.0, 5.0) is not None
+
+
+def test_first_settled_period_starts_after_the_given_time():
+    # ring periods 6 to 9 are long, so the second and third tick periods are unsettled
+    periods = np.full(24, 2.5e-3)
+    periods[6:10] = 2.6e-3
+    ticks, clocks = ring(periods)
+    assert measure.first_settled_period(ticks, clocks, 0.0, 0.02) == (pytest.approx(10e-3), pytest.approx(ticks[0]))
+    period, start = measure.first_settled_period(ticks, clocks, ticks[0], 0.02)
+    assert start == pytest.approx(ticks[3]) and period == pytest.approx(10e-3)
+
+
+def test_first_settled_period_refuses_a_wrong_divider_or_disorder():
+    periods = np.full(16, 2.5e-3)
+    ticks, clocks = ring(periods)
     with pytest.raises(measure.MeasureError):
-        measure.settled_period(edges, 0.005, 0.05)
-
-
-def test_settled_period_refuses_edges_out_of_order():
+        measure.first_settled_period(ticks[::2], clocks, 0.0, 0.02)
     with pytest.raises(measure.MeasureError):
-        measure.settled_period([0.0, 0.02, 0.01], -1.0, 0.05)
+        measure.first_settled_period(ticks[::-1], clocks, 0.0, 0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.first_settled_period(ticks, clocks[1:], -1.0, 0.02)
 
 
 def test_first_and_last_period_in_the_window():
@@ -182,3 +205,63 @@ def test_read_wrdata_missing_column_or_file(tmp_path):
         measure.read_wrdata(path, ["v(sample)"])
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt", ["v(tick)"])
+
+
+def raw(path, names, rows, points=None, flags="real"):
+    """An ngspice binary rawfile of the given rows."""
+    rows = np.asarray(rows, dtype="<f8")
+    header = [
+        "Title: * test", "Date: today", "Plotname: Transient Analysis", f"Flags: {flags}",
+        f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:",
+        *[f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)], "Binary:",
+    ]
+    path.write_bytes(("\n".join(header) + "\n").encode() + rows.tobytes())
+    return path
+
+
+def test_read_raw(tmp_path):
+    path = raw(tmp_path / "r.raw", ["time", "v(tick)", "i(vm)"], [[0, 0, 1e-9], [1e-3, 1.2, 2e-9]])
+    data = measure.read_raw(path, ["v(tick)", "i(vm)"])
+    assert data["time"] == pytest.approx([0.0, 1e-3])
+    assert data["v(tick)"] == pytest.approx([0.0, 1.2])
+    assert data["i(vm)"] == pytest.approx([1e-9, 2e-9])
+
+
+def test_read_raw_of_a_stopped_run_drops_the_part_point(tmp_path):
+    path = raw(tmp_path / "r.raw", ["time", "v(tick)"], [[0, 0], [1e-3, 1.2], [2e-3, 0.6]], points=0)
+    path.write_bytes(path.read_bytes()[:-4])
+    data = measure.read_raw(path, ["v(tick)"], partial=True)
+    assert data["v(tick)"] == pytest.approx([0.0, 1.2])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path, ["v(tick)"])
+
+
+@pytest.mark.parametrize("case", ["flags", "count", "backwards", "nan", "one", "first"])
+def test_read_raw_refuses_garbled_files(tmp_path, case):
+    names, rows = ["time", "v(tick)"], [[0, 0], [1e-3, 1.2]]
+    options = {}
+    if case == "flags":
+        options["flags"] = "complex"
+    elif case == "count":
+        options["points"] = 3
+    elif case == "backwards":
+        rows = [[1e-3, 0], [0, 1.2]]
+    elif case == "nan":
+        rows = [[0, 0], [1e-3, float("nan")]]
+    elif case == "one":
+        rows = [[0, 0]]
+    else:
+        names = ["v(tick)", "time"]
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(raw(tmp_path / "r.raw", names, rows, **options), ["v(tick)"])
+
+
+def test_read_raw_missing_variable_or_file(tmp_path):
+    path = raw(tmp_path / "r.raw", ["time", "v(tick)"], [[0, 0], [1e-3, 1.2]])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path, ["v(sample)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "absent.raw", ["v(tick)"])
+    (tmp_path / "text.raw").write_text("Title: * test\nValues:\n0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "text.raw", ["v(tick)"])

@@ -7,6 +7,7 @@ sequencer. The supply is fed through 10 kohm and split by 0 V meters onto the ti
 
 import os
 import subprocess
+import time
 import warnings
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,15 +20,18 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 SUPPLIES = ("bias", "hold", "ring", "restore", "logic")
 RELEASE = 2e-3
-# the ring starts 4 to 6 ms after reset and its first tick period is short. The third whole period
-# after that is still 0.05 to 0.07 % long and the fourth is settled, which ends up to 54 ms after
-# reset (slow, code 5) and 51 ms (typical, code 14); with 22 ms here those runs needed their longer
-# repeat, and with 30 ms the one at slow still did
-SETTLE = 36e-3
-# the last two whole periods must agree this closely, or the run is made longer once
-SETTLED_PCT = 0.05
-# whole periods of the longest expected length after settling: the first run, and the longer one
-HELD_PERIODS = (2.2, 4.4)
+# The ring starts 4 to 13 ms after power-up, and its period passes through a maximum while the clamp
+# chain comes out of the start-up boost. A held period is the first whole tick period that starts at
+# least FIRST_MEASURED after reset and whose four ring periods agree within SETTLED_PCT. With code 13
+# that period starts 32 ms after power-up at typical and 35 ms at slow. A drift of 0.02 % across three
+# ring periods is a tighter test than 0.05 % between two whole tick periods.
+FIRST_MEASURED = 20e-3
+SETTLED_PCT = 0.02
+# a held run that has not settled this long after reset fails
+SETTLE_MAX = 60e-3
+# ngspice streams its points to the rawfile, and the bench looks at it this often to stop the run once
+# it holds what is measured; the figures come from events in the record, never from where it ends
+POLL_SECONDS = 3.0
 # the longest tick period expected at the centre trim code: slow corner 10.8 ms with 20 % for mismatch
 CENTRE_PERIOD_MAX = 13e-3
 # room on the trimmed period for the corner's temperature and supply
@@ -124,7 +128,7 @@ RING_KICK = ".ic v(xtimer.xring.xc1.1)=0.3"
 
 def timer_deck(corner, name, code, temp, vdd, stop, options, extra_saves=(), extra_lines=(),
                release=RELEASE, kick=RING_KICK):
-    """Deck text for the whole timer from power-up and reset to stop seconds."""
+    """Deck text for the whole timer from power-up and reset to stop seconds, and its saved vectors."""
     bits = code_bits(code)
     lines = [
         f"* whole timer, {corner.name} process {corner.process}, {temp:g} C, {vdd:g} V, trim code {code}",
@@ -164,17 +168,16 @@ def timer_deck(corner, name, code, temp, vdd, stop, options, extra_saves=(), ext
         kick,
         f".options {options}",
         "",
-        ".control",
-        "set num_threads=1",
     ]
     vectors = ["v(tick)", "v(xtimer.sample)", "v(xtimer.clock)"] + [f"i(vm_{block})" for block in SUPPLIES]
     vectors += list(extra_saves)
+    # the analysis stays out of .control, so that batch mode streams every point to the rawfile
     lines += [
-        "save " + " ".join(vectors),
-        f"tran 10u {stop:g} uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.txt " + " ".join(vectors),
+        ".save " + " ".join(vectors),
+        f".tran 10u {stop:g} uic",
+        "",
+        ".control",
+        "set num_threads=1",
         ".endc",
         ".end",
     ]
@@ -217,81 +220,99 @@ def log_failures(log_text):
     return bad, any(stop in line.lower() for line in bad for stop in SOLVER_STOPS)
 
 
-def run_deck(corner, name, text):
-    """Runs one deck with ngspice in the bench's folder; any error fails the bench."""
+def run_deck(corner, name, text, vectors, until=None):
+    """Runs one deck with ngspice in the bench's folder and returns its saved vectors; any error fails
+    the bench. With until, a test on the record so far, the run is stopped once the test holds."""
     link_sequencer(corner.folder)
     deck = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
+    raw = corner.folder / f"{name}.raw"
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=corner.folder,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    raw.unlink(missing_ok=True)
+    process = subprocess.Popen(["ngspice", "-b", "-r", str(raw), "-o", str(log), str(deck)], cwd=corner.folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    stopped = False
+    try:
+        while until is not None and process.poll() is None:
+            time.sleep(POLL_SECONDS)
+            try:
+                record = measure.read_raw(raw, vectors, partial=True)
+            except measure.MeasureError:
+                continue
+            if until(record):
+                process.terminate()
+                stopped = True
+                break
+        process.wait()
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
     if not log.is_file():
-        raise BenchError(f"ngspice wrote no log for {deck.name} (exit {result.returncode})")
+        raise BenchError(f"ngspice wrote no log for {deck.name} (exit {process.returncode})")
     bad, solver_stop = log_failures(log.read_text(errors="replace"))
-    if result.returncode != 0 or bad:
+    if (process.returncode != 0 and not stopped) or bad:
         kind = SolverStop if solver_stop else BenchError
-        raise kind(f"ngspice failed on {deck.name} (exit {result.returncode}): {' | '.join(bad[:3])}")
-    return corner.folder / f"{name}.txt"
+        raise kind(f"ngspice failed on {deck.name} (exit {process.returncode}): {' | '.join(bad[:3])}")
+    try:
+        return measure.read_raw(raw, vectors, partial=stopped)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from error
 
 
-def run_timer(corner, name, code, temp, vdd, stop, abstol=1e-15, **deck_options):
-    """One whole-timer run; a run that ends in a solver stop is repeated with the next, tighter
-    solver settings as NAME_retryN, and the bench prints retried_NAME = the number of repeats."""
+def run_timer(corner, name, code, temp, vdd, stop, abstol=1e-15, until=None, **deck_options):
+    """One whole-timer run, stopped early once until holds; a run that ends in a solver stop is
+    repeated with the next, tighter solver settings as NAME_retryN, and the bench prints
+    retried_NAME = the number of repeats."""
     for step in range(len(SOLVER_STEPS)):
         label = name if step == 0 else f"{name}_retry{step}"
         text, vectors = timer_deck(corner, label, code, temp, vdd, stop,
                                    options=solver_options(abstol, step), **deck_options)
         try:
-            data = run_deck(corner, label, text)
+            data = run_deck(corner, label, text, vectors, until)
         except SolverStop:
             if step == len(SOLVER_STEPS) - 1:
                 raise
             continue
         if step:
             emit(f"retried_{name}", step)
-        return measure.read_wrdata(data, vectors)
+        return data
 
 
 def tick_rises(data, vdd):
     return measure.crossings(data["time"], data["v(tick)"], vdd / 2, "rise")
 
 
+def clock_rises(data, vdd):
+    return measure.crossings(data["time"], data["v(xtimer.clock)"], vdd / 2, "rise")
+
+
+def settled(data, vdd, release=RELEASE):
+    """The held period of a record and the tick rise that starts it, or None while the ring settles."""
+    return measure.first_settled_period(tick_rises(data, vdd), clock_rises(data, vdd), release + FIRST_MEASURED,
+                                        SETTLED_PCT)
+
+
 def hold_period(corner, name, code, temp, vdd, longest):
-    """The last whole tick period before the run ends, from the bias held after reset.
+    """The tick period from the bias held after reset, once the ring has settled.
 
-    The run lasts until the ring has settled and two whole periods of at most `longest` seconds have
-    passed. If those two disagree by more than SETTLED_PCT, the run is repeated with twice as many
-    periods after settling, and fails if they still disagree.
+    The run is stopped at the end of the first settled tick period, and fails if none has settled by
+    SETTLE_MAX after reset with two periods of at most `longest` seconds to spare.
     """
-    for attempt, periods in enumerate(HELD_PERIODS):
-        stop = RELEASE + SETTLE + periods * longest
-        label = name if attempt == 0 else f"{name}_longer"
-        data = run_timer(corner, label, code, temp, vdd, stop)
-        period = held_period_before(tick_rises(data, vdd), stop, label)
-        if period is not None:
-            return period
-    raise BenchError(f"{name}: the last two tick periods still differ by more than {SETTLED_PCT} % "
-                     f"at {stop:g} s")
+    stop = RELEASE + SETTLE_MAX + 2 * longest
+    data = run_timer(corner, name, code, temp, vdd, stop, until=lambda record: settled(record, vdd) is not None)
+    return held_period_in_run(data, vdd, name)
 
 
-def held_period_in_run(ticks, longest, label):
-    """The period that hold_period gives, read from the ticks of a longer run of the same deck.
-
-    A held-period run is the start of any longer run of the same deck, so its edges are read up to
-    where it would have stopped.
-    """
-    for periods in HELD_PERIODS:
-        period = held_period_before(ticks, RELEASE + SETTLE + periods * longest, label)
-        if period is not None:
-            return period
-    raise BenchError(f"{label}: the last two tick periods still differ by more than {SETTLED_PCT} %")
-
-
-def held_period_before(ticks, stop, label):
+def held_period_in_run(data, vdd, label):
+    """The period that hold_period gives, read from a record of the same deck that may run longer."""
     try:
-        return measure.settled_period(ticks[ticks <= stop], RELEASE, SETTLED_PCT)
+        found = settled(data, vdd)
     except measure.MeasureError as error:
         raise BenchError(f"{label}: {error}") from error
+    if found is None:
+        raise BenchError(f"{label}: no tick period settled within {SETTLED_PCT} % by {data['time'][-1]:g} s")
+    return found[0]
 
 
 def trim_period(corner, code, longest=CENTRE_PERIOD_MAX):

@@ -1,6 +1,7 @@
 """Waveform measurements for the whole-timer benches."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -40,6 +41,58 @@ def read_wrdata(path, names):
     return columns
 
 
+def read_raw(path, names, partial=False):
+    """Columns of an ngspice binary rawfile that holds one real transient plot.
+
+    With partial, the file may end inside a point, as it does while ngspice is still writing it or
+    after the run was stopped; that point is dropped.
+    """
+    try:
+        blob = Path(path).read_bytes()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary section")
+    lines = blob[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    for line in lines:
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip().lower(), value.strip())
+    if fields.get("flags") != "real":
+        raise MeasureError(f"{path}: not a real plot")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields.get("no. points", "0"))
+        start = [line.strip().lower() for line in lines].index("variables:") + 1
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: unparsed header") from error
+    variables = [line.split() for line in lines[start:start + count]]
+    if len(variables) != count or any(len(words) < 2 for words in variables):
+        raise MeasureError(f"{path}: {len(variables)} of {count} variables listed")
+    header = [words[1].lower() for words in variables]
+    if header[0] != "time":
+        raise MeasureError(f"{path}: the first variable is not time")
+
+    values = np.frombuffer(blob, dtype="<f8", count=(len(blob) - marker - 8) // 8, offset=marker + 8)
+    whole = values.size // count
+    if not partial and (values.size != whole * count or (points and points != whole)):
+        raise MeasureError(f"{path}: {values.size} values for {points} points of {count} variables")
+    data = values[:whole * count].reshape(whole, count)
+    if whole < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    columns = {"time": data[:, 0]}
+    for name in names:
+        if name.lower() not in header:
+            raise MeasureError(f"{path}: no variable {name}")
+        columns[name] = data[:, header.index(name.lower())]
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
 def crossings(time, value, level, edge):
     """Interpolated times at which value crosses level on a rising or falling edge."""
     time = np.asarray(time, dtype=float)
@@ -67,19 +120,28 @@ def mean_period(edges, start, stop):
     return (inside[-1] - inside[0]) / (inside.size - 1)
 
 
-def settled_period(edges, after, tolerance_pct):
-    """The last whole period of the edges after `after`, once the one before it agrees within
-    tolerance_pct; None while the two still differ by more (the run was too short to settle)."""
-    edges = np.asarray(edges, dtype=float)
-    edges = edges[edges > after]
-    if edges.size < 3:
-        raise MeasureError(f"{edges.size} edges after {after:g} s; two whole periods need three")
-    last, before = edges[-1] - edges[-2], edges[-2] - edges[-3]
-    if not (last > 0 and before > 0):
+def first_settled_period(ticks, clocks, after, tolerance_pct, per_tick=4):
+    """The first whole tick period that starts after `after` and whose ring periods agree within
+    tolerance_pct of their mean, with the tick rise that starts it; None if none has settled yet.
+
+    The ring periods of a tick period are those that end at the clock rises after its first tick rise,
+    up to and including its second. Any other count than per_tick fails.
+    """
+    ticks = np.asarray(ticks, dtype=float)
+    clocks = np.asarray(clocks, dtype=float)
+    if np.any(np.diff(ticks) <= 0) or np.any(np.diff(clocks) <= 0):
         raise MeasureError("edges are not in time order")
-    if abs(100.0 * (last / before - 1.0)) > tolerance_pct:
-        return None
-    return float(last)
+    ticks = ticks[ticks > after]
+    for start, end in zip(ticks[:-1], ticks[1:]):
+        ends = np.nonzero((clocks > start) & (clocks <= end))[0]
+        if ends.size != per_tick:
+            raise MeasureError(f"{ends.size} clock rises in the tick period from {start:g} s, not {per_tick}")
+        if ends[0] == 0:
+            raise MeasureError(f"no clock rise before the tick period from {start:g} s")
+        ring = clocks[ends] - clocks[ends - 1]
+        if 100.0 * (ring.max() - ring.min()) / ring.mean() <= tolerance_pct:
+            return float(end - start), float(start)
+    return None
 
 
 def first_and_last_period(edges, start, stop):
