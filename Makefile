@@ -39,11 +39,11 @@ offset-run: setup build
 JOBS ?= 4
 mismatch-corners: setup build
 	rm -rf build/mismatch-corners && mkdir -p build/mismatch-corners
-	for corner in slow fast; do \
+	failed=0; for corner in slow fast; do \
 		signoff sim $(CONFIG) tempco --corner $$corner --samples 10 -j $(JOBS) \
-			--out build/mismatch-corners/$$corner > build/mismatch-corners/$$corner.txt 2>&1; \
-		status=$$?; cat build/mismatch-corners/$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
-	done
+			--out build/mismatch-corners/$$corner > build/mismatch-corners/$$corner.txt 2>&1 || failed=1; \
+		cat build/mismatch-corners/$$corner.txt; \
+	done; exit $$failed
 
 # block benches at the crossed corners, outside CI: ss and 0 C at 1.32 V, ff and 70 C at 1.08 V,
 # and the transistor corners against the other passive corner (benches/crossings.toml).
