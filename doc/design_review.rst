@@ -159,7 +159,10 @@ repaired, and the run that shows the repair is named.
        xtrtol = 4 and step down on a solver stop. The sub-picosecond steps come from the unloaded
        outputs of the clock-pin stand-in and the tick chain. With the drawn core the bench took 3103
        s at typical, and merging the core's parallel units cut a held-period run 1.6 times.
-       The 600 s aim is not met and stays in signoff/pending (timer_cpu).
+       Every whole-timer run now stops once its record holds what is measured, so a held-period
+       run ends at its first settled tick period (about 43 ms in place of 66.6 ms at typical) and
+       the timer bench took 1250 s of wall time beside other runs. The 600 s aim is not met and
+       stays in signoff/pending (timer_cpu).
      - Timer design notes, Solver settings and time steps; signoff/pending
    * - R3
      - power took the sequencer's leakage from the 25 C Liberty while the row is at 27 C, and

@@ -18,13 +18,42 @@ Held and refreshed period
 -------------------------
 
 The trim, tempco and line benches read the tick period from the bias held after the reset
-tracking, without a sequenced refresh. A held-period run stops two whole periods of the longest
-expected length after SETTLE (36 ms) past the release of reset, and its last whole period is
-taken once it agrees with the one before within 0.05 %. The timer run is the same deck run longer,
-so the timer bench reads the held period from its own edges up to that stop (held_period_ms) and
-compares the mean period between the two sequenced refreshes with it (refresh_vs_held_pct). A
-difference above 0.1 % at any corner would mean that the benches must measure after a sequenced
-refresh.
+tracking, without a sequenced refresh. The held period is the first whole tick period that starts
+at least 20 ms after the release of reset and whose four ring periods agree within 0.02 % of their
+mean. A drift of 0.02 % across three ring periods is a tighter test than 0.05 % between two whole
+tick periods. A held-period run that has no such period 60 ms after reset, with two periods of the
+longest expected length to spare, fails.
+
+ngspice runs each whole-timer deck in batch mode with its analysis outside .control, so it streams
+every time point to a binary rawfile. The bench reads that file every 3 s and stops ngspice once
+the record holds what it measures: the first settled period for a held-period run, the second
+sequenced refresh for the timer run, the first refresh for the hold run and a settled period after
+the pulse for the reset runs. Every figure comes from events up to that point, so the point at
+which the run is stopped changes no figure.
+
+The first settled period, from the trim bench on commit 7131ecc (production trim at 27 C and
+1.2 V, each corner's process):
+
+==============================  ===========  ===========  ===========
+Run                             slow         typical      fast
+==============================  ===========  ===========  ===========
+code 13, period starts (ms)     42.0         32.3         32.2
+code 13, run stopped (ms)       55.6         43.6         41.4
+trimmed code                    5            14           25
+trimmed, period starts (ms)     36.4         32.8         28.5
+trimmed, run stopped (ms)       46.3         42.9         39.9
+==============================  ===========  ===========  ===========
+
+The runs before it had a fixed length, 36 ms after reset plus 2.2 whole periods of the longest
+expected length (66.6 ms at code 13, 61 ms trimmed), and a repeat twice as long when the last two
+periods disagreed. At typical the trimmed period is 10.09385 ms against 10.09382 ms from a
+fixed-length run of commit 98999f1 (trim at typical, run alone), and the trim bench at typical took
+207 s beside four other runs against 267 s alone. Slow and fast were not run both ways.
+
+The timer run is the same deck as a held-period run at the corner's temperature and supply, so the
+timer bench reads the held period from its own record (held_period_ms) and compares the mean period
+between the two sequenced refreshes with it (refresh_vs_held_pct). A difference above 0.1 % at any
+corner would mean that the benches must measure after a sequenced refresh.
 
 ``signoff sim signoff/timer.toml timer --corner typical --samples 0`` on commit f647009
 (SETTLE then 30 ms), gave a held period of 10.09247 ms and a mean period between refreshes of
@@ -81,20 +110,27 @@ of the time points are rejected (xtrtol = 4 run).
 The whole timer bench at typical, beside other simulations on the machine (``signoff sim signoff/timer.toml timer --corner
 typical --samples 0``; CPU time of the command, production trim included):
 
-==============================  ===========  ===========
-Figure                          2d2a7b3      f647009
-==============================  ===========  ===========
-solver, bridge edges            xtrtol 2,    xtrtol 4,
-                                1 ns         37/30 ps
-CPU (s)                         4045         3103
-time points of the timer run    314890       257748
-points from 300 to 310 ms       5735         4692
-steps under 1 ns there          2477         1944
-tick_period_ms                  10.09061     10.09006
-held_period_ms                  10.09338     10.09247
-==============================  ===========  ===========
+==============================  ===========  ===========  ===========
+Figure                          2d2a7b3      f647009      7131ecc
+==============================  ===========  ===========  ===========
+solver, bridge edges            xtrtol 2,    xtrtol 4,    xtrtol 4,
+                                1 ns         37/30 ps     37/30 ps
+CPU (s)                         4045         3103         .
+wall time (s)                   .            .            1250
+time points of the timer run    314890       257748       238478
+timer run stopped at (ms)       .            .            507.1
+points from 300 to 310 ms       5735         4692         4697
+steps under 1 ns there          2477         1944         1953
+tick_period_ms                  10.09061     10.09006     10.0910
+held_period_ms                  10.09338     10.09247     10.0940
+==============================  ===========  ===========  ===========
 
-The period moved by -0.005 % and the held period by -0.009 %, which the bridge edges account for
+On commit 7131ecc the timer run stops at the start of the second sequenced refresh and the
+production trim run at its first settled period, and the bench took 1250 s of wall time beside four
+to six other runs (its CPU time was not counted). Its held period is the first settled one, where
+the two earlier columns took the last whole period of a fixed-length run.
+
+Between the first two columns the period moved by -0.005 % and the held period by -0.009 %, which the bridge edges account for
 (-0.010 % in the held-period runs, against -0.0004 % for xtrtol = 4). The careful settings were not
 run over the whole timer. The bench still takes five times the 600 s aimed at. The steps at the edges
 are set by the restorer, the kit cells on clock and tick and reltol = 1e-4, and each Newton
