@@ -130,10 +130,21 @@ tempco               .                            0.44 to 1.37 %                
 Every corner's nominal code plus three sigma of the draws lies inside 0 to 31 (fast: 25 and a
 sigma of 1.75 codes).
 
-``make mismatch-corners`` runs tempco with ten draws at slow and at fast, outside CI. Its fast half
-ran on the schematic core before the core was drawn and gave deviations of 0.515 to 1.72 % over
-the ten draws. At about 20 minutes of CPU for each draw and corner on the drawn core, it has not been
-run again, and its slow half has not been run at all. Both stand in signoff/pending.
+``make mismatch-corners JOBS=6`` (outside CI, commit b0e3b1d, 41 minutes on six cores beside other
+runs) ran tempco
+with ten draws at slow and at fast on the drawn core. Every draw met the tempco limit of 5 %:
+
+===================  ===========================  ===========================
+Figure               slow                         fast
+===================  ===========================  ===========================
+tempco, nominal      1.154 % (code 5)             0.916 % (code 25)
+tempco, ten draws    0.526 to 2.005 %             0.573 to 1.693 %
+trim code            3 to 6                       21 to 26
+worst temperature    70 C in every draw           0 or 70 C
+===================  ===========================  ===========================
+
+No draw exceeds the 2.5 % of the stretch row either; the largest is 2.005 % (slow, draw 3). At
+fast the nominal run at 27 C was repeated at the next solver setting.
 
 Crossings
 ---------
