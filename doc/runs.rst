@@ -143,7 +143,7 @@ trim code            3 to 6                       21 to 26
 worst temperature    70 C in every draw           0 or 70 C
 ===================  ===========================  ===========================
 
-No draw exceeds the 2.5 % of the stretch row either; the largest is 2.005 % (slow, draw 3). At
+No draw exceeds the 2.5 % of the stretch row either. The largest is 2.005 % (slow, draw 3). At
 fast the nominal run at 27 C was repeated at the next solver setting.
 
 Crossings
