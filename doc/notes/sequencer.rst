@@ -83,6 +83,8 @@ commit b5516a3, with the tracking flip-flop, the cosim bench gave the same count
 The release with clock low comes at 2.12 ms and its first rising clock edge at 2.338 ms, so the
 first refresh at 101.34 ms starts on the hundredth edge, 98 ring periods after tracking ends. The
 reset bench released with the clock high in both runs, because the ring had not started yet.
+Since commit 7131ecc each reset run stops at its first settled tick period, and reset at typical
+gave the same tracking (6.252 ms) and hold (0.3676 V) with a period of 10.094 ms.
 
 Leakage on transistors
 ----------------------
