@@ -170,6 +170,14 @@ typical. Taking the feed of the first cell from iring at 80 pA, with xmb1 at 20 
 makes the chain gates independent of the bn level. It gave 14.2, 18.4 and 11.0 ms for
 0.077 nW more (1.61 nW at fast), with TC(Q) 52 to 68 ppm/K lower.
 
+The whole-timer benches measure from the first settled tick period, which starts 28 to 42 ms after
+power-up in the six runs of the trim bench at the three corners (Timer design notes, section Held
+and refreshed period), so this settling sets most of the CPU time of CI. A start-up boost of 8 or
+16 units in place of 32 (trim at each corner, on a copy of commit 7131ecc) moved the start of the
+first settled period by -11.1 to +4.1 ms across those six runs, 3 % less in sum at 16 units and
+nothing at 8, and moved the settled period at typical by -0.05 %. It was not kept. The first-cell
+feed from iring above remains the way to shorten every held-period run.
+
 The operating point of the chain is not unique for the solver. Depending on the netlist
 it converges on the working state (bn 0.305 V, vhi 0.585 V, vbias 0.375 V, 23 nA from
 the supply) or, after dynamic gmin stepping fails, on a state with vbias at 0.58 V,

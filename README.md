@@ -30,7 +30,7 @@ source and the hold are drawn as one cell, tick_core.
 
 ## Results
 
-Figures from the CI run of commit 00c99d6 (`bash .ci/run` on a clean clone, `signoff run` of both
+Figures from the CI run of commit 2d49091 (`bash .ci/run` on a clean clone, `signoff run` of both
 configurations, ten fixed-seed draws for the mismatch rows), recorded with the other runs in
 Recorded runs (doc/); the row names are those of the specification. Every row below simulates the
 drawn core as extracted (Magic's extraction of tick_core with the parallel units of each transistor
@@ -42,10 +42,10 @@ junction areas and estimated wire loads. The corners are typical (tt, 1.2 V, 27 
 |---|---|---|---|---|---|
 | function_typical, function: tick period between two sequenced refreshes | 2 % at typical, 10 % | -0.78 % | +0.91 % | -1.15 % | timer |
 | period_27c after the production trim | 2 % | -0.93 % (code 5) | +0.94 % (code 14) | -0.36 % (code 25) | trim |
-| period_27c_mismatch, 10 draws | 2 % | -0.91 to +0.47 % | -0.91 to +0.87 % | -1.29 to -0.14 % | trim |
-| tempco, 0 to 70 C | 5 % | 1.16 % | 0.69 % | 0.93 % | tempco |
-| tempco_mismatch, 10 draws at typical | 5 % | | 0.44 to 1.37 % | | tempco |
-| line, 1.08 to 1.32 V | 3 % | 0.045 % | 0.27 % | 0.30 % | line |
+| period_27c_mismatch, 10 draws | 2 % | -0.91 to +0.47 % | -0.90 to +0.88 % | -1.29 to -0.14 % | trim |
+| tempco, 0 to 70 C | 5 % | 1.15 % | 0.69 % | 0.92 % | tempco |
+| tempco_mismatch, 10 draws at typical | 5 % | | 0.45 to 1.38 % | | tempco |
+| line, 1.08 to 1.32 V | 3 % | 0.043 % | 0.27 % | 0.31 % | line |
 | hold_drift over one 250 ms hold | 2 % at fast | | | 0.12 % | hold |
 | power at 1.2 V | 8 nW at typical | | 6.87 nW | | timer |
 | bias_start, 2 ms after enable | 1 % | 0.0075 % | 0.0020 % | 0.00092 % | bias_start |
@@ -53,13 +53,14 @@ junction areas and estimated wire loads. The corners are typical (tt, 1.2 V, 27 
 | bias_loop gain | -6 dB | -8.31 dB | -8.33 dB | -8.36 dB | bias_loop |
 | bias_start of signoff/core.toml, Magic's extraction alone | 1 % | 0.0049 % | 0.0020 % | 0.00095 % | core_start |
 
-The tempco_stretch row (2.5 %) is printed and gates nothing. The model, the jitter estimate, the
-sequencer's own bench and flow and the datasheet are not built yet, and signoff/pending lists them
-with every row still open. In that CI run `signoff run signoff/core.toml` ended SIGNOFF PASS and
-`signoff run signoff/timer.toml` ended SIGNOFF OPEN, with every row above met, the bias_k_ratio
-fault caught (bias_loop -3.01 to -3.27 dB) and only the rows of parts not yet built failing, all on
-the pending list. The whole CI run took 7820 s, far over the 30 minutes aimed at (signoff/pending,
-timer_cpu).
+The tempco_stretch row (2.5 %) is printed and gates nothing. Tempco with ten draws at slow and
+fast, outside CI (`make mismatch-corners`, commit b0e3b1d), gave 0.53 to 2.01 % and 0.57 to 1.69 %.
+The model, the jitter estimate, the sequencer's own bench and flow and the datasheet are not built
+yet, and signoff/pending lists them with every row still open. In that CI run `signoff run
+signoff/core.toml` ended SIGNOFF PASS and `signoff run signoff/timer.toml` ended SIGNOFF OPEN, with
+every row above met, the bias_k_ratio fault caught (bias_loop -3.01 to -3.27 dB) and only the rows
+of parts not yet built failing, all on the pending list. The whole CI run took 2823 s on 8 cores,
+over the 30 minutes aimed at (signoff/pending, timer_cpu).
 
 The drawn core is 337.8 um by 207.2 um, 69988 um2 (tick_core.area_um2 from signoff), with 4136 fF
 of extracted wiring. It passes the kit's DRC deck and matches its schematic.
