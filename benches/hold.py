@@ -39,15 +39,12 @@ def main():
     code, centre_period = bench.production_trim(corner)
     bench.emit("code", code)
 
-    def refreshed(record):
-        return bool(measure.sequenced_refreshes(record["time"], record["v(xtimer.sample)"], corner.vdd, RELEASE))
-
     stop = bench.run_length(code, centre_period, 106, RELEASE)
     data = bench.run_timer(corner, "hold", code, corner.temp, corner.vdd, stop, release=RELEASE,
-                           abstol=1e-16, extra_lines=REPLICAS,
-                           extra_saves=LEAKS + ("v(xtimer.xcore.hold)",), until=refreshed)
+                           abstol=1e-16, extra_lines=REPLICAS, extra_saves=LEAKS + ("v(xtimer.xcore.hold)",),
+                           until=lambda record: bool(bench.refreshes(record, corner.vdd, RELEASE)))
     time = data["time"]
-    refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, RELEASE)
+    refreshes = bench.refreshes(data, corner.vdd, RELEASE)
     if not refreshes:
         raise bench.BenchError(f"no sequenced refresh by {stop:g} s")
     refresh = refreshes[0][0]

@@ -15,7 +15,7 @@ import numpy as np
 from tick import bench, measure
 
 PULSE = 20e-6
-STOP = bench.SETTLE_MAX + 2 * bench.CENTRE_PERIOD_MAX
+STOP = PULSE + bench.SETTLE_MAX + 2 * bench.CENTRE_PERIOD_MAX
 
 # the charged node sets which ring node leads once the ring starts
 KICKS = {"a": ".ic v(xtimer.xring.xc1.1)=0.3", "b": ".ic v(xtimer.xring.xc2.1)=0.3"}

@@ -20,14 +20,11 @@ def main():
 
     # two sequenced refreshes come about 202 ring periods after reset; the run stops once the second
     # has started
-    def refreshed_twice(record):
-        sample = record["v(xtimer.sample)"]
-        return len(measure.sequenced_refreshes(record["time"], sample, corner.vdd, bench.RELEASE)) >= 2
-
     stop = bench.run_length(code, centre_period, 206)
-    data = bench.run_timer(corner, "timer", code, corner.temp, corner.vdd, stop, until=refreshed_twice)
+    data = bench.run_timer(corner, "timer", code, corner.temp, corner.vdd, stop,
+                           until=lambda record: len(bench.refreshes(record, corner.vdd)) >= 2)
     time = data["time"]
-    refreshes = measure.sequenced_refreshes(time, data["v(xtimer.sample)"], corner.vdd, bench.RELEASE)
+    refreshes = bench.refreshes(data, corner.vdd)
     if len(refreshes) < 2:
         raise bench.BenchError(f"{len(refreshes)} sequenced refreshes by {stop:g} s")
     (first_start, first_end), (second_start, _) = refreshes[0], refreshes[1]
@@ -43,7 +40,7 @@ def main():
     bench.emit("held_period_ms", held * 1e3)
     bench.emit("refresh_vs_held_pct", measure.error_pct(period, held))
 
-    clocks = measure.crossings(time, data["v(xtimer.clock)"], corner.vdd / 2, "rise")
+    clocks = bench.clock_rises(data, corner.vdd)
     inside = ticks[(ticks > first_end) & (ticks < second_start)]
     per_tick = [((clocks > a) & (clocks <= b)).sum() for a, b in zip(inside[:-1], inside[1:])]
     bench.emit("ring_periods_per_tick_min", min(per_tick))

@@ -139,3 +139,11 @@ def test_run_deck_returns_a_run_that_ended_before_its_test_held(stand_in):
     assert data["time"].size == 20
     with pytest.raises(bench.BenchError):
         bench.run_deck(stand_in, "run", "20\n", ["v(sample)"])
+
+
+def test_run_deck_fails_when_the_record_cannot_be_measured(stand_in):
+    def broken(record):
+        raise bench.measure.MeasureError("3 clock rises in the tick period, not 4")
+
+    with pytest.raises(bench.BenchError):
+        bench.run_deck(stand_in, "run", "100000\n", ["v(tick)"], until=broken)

@@ -239,7 +239,11 @@ def run_deck(corner, name, text, vectors, until=None):
                 record = measure.read_raw(raw, vectors, partial=True)
             except measure.MeasureError:
                 continue
-            if until(record):
+            try:
+                done = until(record)
+            except measure.MeasureError as error:
+                raise BenchError(f"{deck.name}: {error}") from error
+            if done:
                 process.terminate()
                 stopped = True
                 break
@@ -285,6 +289,11 @@ def tick_rises(data, vdd):
 
 def clock_rises(data, vdd):
     return measure.crossings(data["time"], data["v(xtimer.clock)"], vdd / 2, "rise")
+
+
+def refreshes(data, vdd, release=RELEASE):
+    """Start and end of each sequenced refresh in a record."""
+    return measure.sequenced_refreshes(data["time"], data["v(xtimer.sample)"], vdd, release)
 
 
 def settled(data, vdd, release=RELEASE):

@@ -28,10 +28,15 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: unparsed row: {error}") from error
     if data.ndim != 2 or data.shape[1] != len(header):
         raise MeasureError(f"{path}: ragged rows")
+    return _columns(path, header, data, names)
+
+
+def _columns(path, header, data, names):
+    """The time column and the named ones of a table whose first column is time."""
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
-    columns = {"time": data[:, 0]}
     lowered = [name.lower() for name in header]
+    columns = {"time": data[:, 0]}
     for name in names:
         if name.lower() not in lowered:
             raise MeasureError(f"{path}: no column {name}")
@@ -81,16 +86,7 @@ def read_raw(path, names, partial=False):
     data = values[:whole * count].reshape(whole, count)
     if whole < 2:
         raise MeasureError(f"{path}: fewer than two points")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value")
-    columns = {"time": data[:, 0]}
-    for name in names:
-        if name.lower() not in header:
-            raise MeasureError(f"{path}: no variable {name}")
-        columns[name] = data[:, header.index(name.lower())]
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    return columns
+    return _columns(path, header, data, names)
 
 
 def crossings(time, value, level, edge):
