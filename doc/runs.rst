@@ -227,6 +227,10 @@ the runs in the order of the rows. Its first run stopped at 36.6 ms at its first
 the repeat at xtrtol = 2 set the end of the CI run. CI takes about 47 minutes, over the 30 minutes
 aimed at, and signoff/pending keeps this under timer_cpu.
 
+CI ran again on a clean clone of commit 44bdf48, which moves the reading of refreshes into one
+harness function and fails a bench plainly when a streamed record cannot be measured. It passed
+151 tests, gave every figure above to the printed digit, caught both faults and took 2579 s.
+
 The CI run of commit 00c99d6, with fixed-length held-period runs, took 7820 s beside other
 simulations on the same machine. It gave the same figures within the rounding of the tables here,
 except tempco at slow and fast (1.16 and 0.93 %), line at slow and fast (0.045 and 0.30 %) and
