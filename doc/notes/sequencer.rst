@@ -120,6 +120,109 @@ the time that its input is high (enable 1 %, sample 0.5 %, tick and clock 50 %, 
 above). The bench prints power_logic_nw as metered, standin_leakage_nw, sequencer_leakage_nw and,
 for reference, the 25 C Liberty sum as sequencer_liberty_nw.
 
+Logic testbench
+---------------
+
+The self-checking testbench (rtl/tick_sequencer_tb.sv) drives clock and rst_n and keeps its own
+count n of the rising clock edges since rst_n was last released. The expected outputs follow from n
+alone.
+
+======  =====================================================================================
+Output  High when
+======  =====================================================================================
+tick    rst_n is high and n mod 4 is 1 or 2
+enable  rst_n is low, n is below 2, or n is a multiple of 100 above 0
+sample  rst_n is low, n is below 2, or n is a multiple of 100 above 0 while clock is low
+======  =====================================================================================
+
+The outputs are compared with this table a quarter period after every clock edge. While rst_n is
+high the edges are timed as well. tick and enable must change only on a rising clock edge, and tick
+must stay high for two periods of every four. Tracking must end on the second rising edge, the first
+refresh must begin 98 periods later and each later one 100 periods after the one before, and a
+refresh must last one period. sample must rise on the falling clock edge inside enable and fall at
+the same instant as enable. From 1 ns after the first reset every change of an output is checked
+for x and z. A zero-width pulse of the zero-delay simulation therefore counts as a failure.
+
+The clock period is 100 ns, since the logic has no timing in this check, and the clock is high for
+the first 50 ns after each rising edge. The stimulus is fixed, with no random draws, and runs for
+about 5300 clock periods with the resets below. n is counted afresh after each release, so a reset
+in a refresh or in a hold must again give the first refresh on the 100th rising edge.
+
+====  ===============================================  ============================================
+Step  rst_n released, after the last rising edge       rst_n asserted again, after rising edge n
+====  ===============================================  ============================================
+1     30 ns (clock high), from the start of the run    70 ns after n = 1200, in a refresh, clock low
+2     80 ns (clock low)                                20 ns after n = 650, in a hold
+3     55 ns (clock low)                                10 ns after n = 800, in a refresh, clock high
+4     45 ns (clock high)                               40 ns after n = 1, while tracking
+5     95 ns (clock low)                                62 ns after n = 1537, for 20 ns, in a hold
+6     82 ns (clock low)                                not asserted, the run ends at n = 1100
+====  ===============================================  ============================================
+
+Reset test
+----------
+
+The reset test (rtl/tick_sequencer_reset_tb.sv) holds four instances, each with its own clock and
+rst_n.
+
+========  ============================================  =============
+Instance  At the start of the run                       Released with
+========  ============================================  =============
+0         clock and rst_n unknown                       clock low
+1         clock and rst_n unknown                       clock high
+2         rst_n high, clock running, registers unknown  clock low
+3         rst_n high, clock running, registers unknown  clock high
+========  ============================================  =============
+
+rst_n is asserted at 510 ns, and the clock of instances 0 and 1 stays unknown until 825 ns. From
+511 ns every output change, and every point midway between clock edges, is checked. No output may
+be x or z, and while rst_n is low enable and sample must be high and tick low. The releases come at
+1270 ns and 1320 ns, and 400 clock periods follow. The model is compiled with SYNTHESIS, so that
+its simulation-only reset at time zero is left out.
+
+Both benches also run on the synthesized netlist of ``make -C rtl all`` with the kit's cell models
+(sg13g2_stdcell.v and sg13g2_udp.v) in zero delay. Icarus leaves out 68 specify paths of the cell
+models with "sorry: ifnone with an edge-sensitive path is not supported". Every path in those models
+has a delay of 0.0, so no timing is lost. The netlist runs count more checks than the model runs,
+because enable and sample change in separate simulation steps there and each change is checked.
+
+The command bench ``sequencer`` (benches/sequencer.py) compiles the four runs with iverilog -g2012
+and runs them with vvp -n in the run folder. Each run ends with the lines ``summary checks N
+failures N`` and ``end of run``, and prints its first 20 failures as ``fail:`` lines. A run that
+does not compile, exits non-zero, lacks the summary or the end marker, reports no checks, or prints
+more failure lines than its summary counts fails the bench, and no sum is printed. The bench prints
+the checks and failures of each run (testbench_rtl_checks and so on) and their sums as checks and
+failures, which the specification's rows sequencer and sequencer_checks judge. By hand, ``make -C
+rtl testbench`` (and testbench-netlist, reset-test, reset-test-netlist) compiles into build/rtl and
+runs vvp -N, which exits with 1 when a check fails.
+
+Logic fault
+-----------
+
+The fault tests/faults/tracking_phase_bit.patch decodes tracking from phase[1] instead of phase[0].
+Tracking then ends on the first rising clock edge after release instead of the second, the early
+release that finding D4 of the Design review (First review) guards against. The count is still 00000
+when phase[1] falls on the third edge, so tracking also pulses there until the count steps. In the
+faulty netlist, synthesis folds both decodes into one gate tree, and enable also pulses on the third
+rising edge after every refresh, where count[4] falls as count[0] rises.
+
+==================  ======  ========  ================  ==================
+Run                 Checks  Failures  Checks, fault     Failures, fault
+==================  ======  ========  ================  ==================
+testbench_rtl       40302   0         40357             48
+testbench_netlist   40362   0         41017             291
+reset_rtl           4176    0         4184              0
+reset_netlist       4192    0         4256              0
+sum                 89032   0         89814             339
+==================  ======  ========  ================  ==================
+
+The figures come from ``signoff sim signoff/timer.toml sequencer --corner typical --samples 0`` on
+the working tree on 2026-12-23 (on commit fd18c88), where the row sequencer was met. The fault
+columns come from the same command in a copy of that working tree without build/, patched with
+``patch -p1`` and rebuilt with ``make -C rtl all``. There the row sequencer was missed (339
+failures) and signoff exited with 1. The reset test does not catch this fault, because it looks only
+for unknown outputs and the levels in reset. The run on the working tree took 1.0 s.
+
 Failures met
 ------------
 
