@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/timer.toml
 
-.PHONY: setup build rtl test timer signoff pending clean offset-run mismatch-corners crossings layout core-netlist layout-png
+.PHONY: setup build rtl test timer signoff pending clean offset-run mismatch-corners crossings layout core-netlist layout-png flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,6 +18,10 @@ test: setup build
 # the whole timer at the typical corner: trim code, tick period and power
 timer: setup build
 	signoff sim $(CONFIG) timer --corner typical
+
+# the sequencer through the kit's stock OpenROAD flow, into build/flow
+flow: rtl
+	$(PYTHON) benches/flow.py
 
 signoff: setup build
 	signoff run $(CONFIG)

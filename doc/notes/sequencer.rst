@@ -268,3 +268,116 @@ Tracking flag over the power budget
   count state 00000 outside the cycle replaced it, which took the complement of the count's
   encoding (three more inverters, 0.19 nW). The Liberty sum went from 5.28 nW to 4.83 nW, and the
   sum on transistors at typical from 5.25 nW to 4.73 nW (Whole timer notes, section Power).
+
+Flow
+----
+
+The synthesized netlist is placed and routed by the stock ihp-sg13g2 platform of
+OpenROAD-flow-scripts, set up by flow/config.mk and constrained by flow/tick_sequencer.sdc. The flow
+starts from the netlist of rtl/synth.tcl instead of its own synthesis, so the routed block holds the
+cells whose leakage the timer counts. benches/flow.py runs the flow through routing and the final
+report on two cores, counts the violations in the flow's reports, times the routed design at the
+slow and fast Liberty of sg13g2_stdcell, and sums the leakage of the routed netlist in the typical
+Liberty. ``make flow`` runs it into build/flow, and the flow bench runs it in the sign-off folder.
+
+The die is 93.92 by 99.38 um and the core 53.76 by 56.70 um (15 rows). This is the smallest core on
+the site grid that takes the platform's TopMetal1 and TopMetal2 straps, which need 53.6 um each way,
+and the margins of about 20 um hold the power ring.
+
+=====================  =========================================================================
+Object                 Constraint
+=====================  =========================================================================
+clock                  period 2.5 ms in the flow and 1 us in the timing run, propagated after
+                       the clock tree step
+count_clock            generated from clock, divided by 4, on the output of the inverter on tick
+                       that clocks the count
+rst_n                  set_max_delay 100 ns from the port without clock latency, no hold or
+                       removal check
+enable, sample, tick   output delay 0 against clock, 10 fF load
+clock, rst_n           driven by sg13g2_buf_1
+=====================  =========================================================================
+
+rst_n is asynchronous to the ring clock, so its release is held to a bound instead of a clock edge.
+The analog core acts on the outputs for a ring period or longer, so they only have to settle before
+the next rising clock edge. clock is also data, because sample is decoded with clock low, and the
+timer follows it from the port through the tree to sample.
+
+Each corner is loaded alone in its own OpenROAD session (flow/sta.tcl) with the SDC, the parasitics
+that the flow extracted from the routed design, and set_timing_derate -late 1.05 and -early 0.95.
+The extraction uses the platform's RCX rules at one nominal corner. check_setup must report nothing.
+The timing run gives clock a period of 1 us in place of 2.5 ms. OpenSTA keeps times in single
+precision, so at the 5 ms edge of a 2.5 ms clock its step is about 0.5 ns, as large as the hold
+slack itself. Setup at 1 us is stricter than at 400 Hz, and hold does not depend on the period. Both
+periods gave the same worst slacks on the routed block of 2026-12-23. The worst setup slack at both
+corners is the 100 ns bound on rst_n less the reset's own delay, because every clocked path has at
+least 499 ns of slack at 1 us (sample, which follows the falling clock, has half a period).
+
+The violation count adds the entries of the detailed router's DRC report, which must agree with the
+router's own count, the antenna pins left after detailed routing, and the max slew, max capacitance
+and max fanout violations of the final report. A missing or unreadable report fails the bench.
+
+The flow is kept from adding cells that a 400 Hz clock does not need. Ports are not buffered, timing
+repair after the tree and after global routing is off, and the fill has no decap cells
+(sg13g2_decap_4 leaks 0.40 nW in the typical Liberty). Both clocks are deleted before the clock tree
+step and the SDC is read again after it, so the tree builder adds no buffer. The clock port drives
+the divider's two flip-flops and the sample gate directly, and the inverter on tick the count's five.
+The platform has no tap cells, and the flow added no tie cell and no antenna diode.
+
+======================================  ==========
+Figure                                  Value
+======================================  ==========
+violations                              0
+setup_slow_ns                           99.477
+hold_slow_ns                            0.2522
+setup_fast_ns                           99.785
+hold_fast_ns                            0.1036
+leakage, synthesized netlist (nW)       4.834
+leakage, routed netlist (nW)            4.834
+cells without fill, synthesized         21
+cells without fill, routed              21
+clock buffers added                     0
+fill cells added                        722
+======================================  ==========
+
+The figures come from ``make flow`` on the working tree on 2026-12-23, which took 49 s on two cores.
+The routed netlist holds the synthesized cells and fill, and fill has no leakage in the Liberty, so
+both leak 4.834 nW and the timer's power figure, taken from the synthesized netlist, covers the
+routed block. With a tree of three sg13g2_buf_1 on clock (the previous setting, below) the routed
+netlist leaked 0.331 nW more, and the slack was 99.457 and 0.3133 ns at slow and 99.779 and 0.1322
+ns at fast.
+
+Failures met in the flow
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow's own synthesis
+  Synthesis of rtl/tick_sequencer.sv inside the flow (slang front end, ABC area script) gave 29 cells
+  and 5.95 nW in the typical Liberty, sg13g2_nand2_2, nor2_2 and nor3_2 among them, against 21 cells
+  and 4.83 nW from rtl/synth.tcl. The flow now starts from the netlist of rtl/synth.tcl
+  (SYNTH_NETLIST_FILES).
+
+Tree builder crash on count_clock
+  With count_clock on the inverter's output, repair_clock_inverters at the start of the clock tree
+  step cloned the inverter into one for each flip-flop and removed the pin that carried the clock,
+  and clock_tree_synthesis then stopped with signal 11. set_dont_touch on the inverter avoided the
+  crash but added three more clock buffers. flow/pre_cts.tcl now deletes count_clock before the step
+  and flow/post_cts.tcl reads the SDC again after it.
+
+Default clock tree
+  The flow's own tree arguments, with a cluster size of 8 and 200 um between buffers, built six
+  sg13g2_buf_4 (2.0 nW) on clock, because the tree builder gave the sample gate a tree of its own
+  beside the two flip-flops. Root and tree buffers of
+  sg13g2_buf_1, no balancing delay and no dummy loads gave three sg13g2_buf_1 (0.33 nW), which a
+  400 Hz clock does not need. Both clocks are now kept out of the tree step.
+
+Small cores
+  Cores under 53.6 um in either direction stopped the power grid with PDN-0185, as the TopMetal
+  straps did not fit. With 17.8 um margins the detailed router took 20 iterations to clear a Metal3
+  spacing between the rst_n pin and VDD, against two iterations with 20 um margins.
+
+Density in the KLayout deck
+  The platform's KLayout deck (sg13g2_minimal.lydrc), which ``make drc`` runs and the finish target
+  does not, found 15 errors on this die, every one a global density rule (Activ and GatPoly fill,
+  Metal1 to Metal5, TopMetal1 and TopMetal2) over the whole die. On a trial die of 89.28 by 94.5 um
+  the platform's density fill (USE_FILL = 1) cleared the two TopMetal rules and left 13. The bench
+  does not count these, because density is judged on the layout that the block is placed in, and
+  they remain open there.
