@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/timer.toml
 
-.PHONY: setup build rtl test timer signoff pending clean offset-run mismatch-corners crossings layout core-netlist layout-png flow
+.PHONY: setup build rtl test timer signoff pending clean offset-run mismatch-corners crossings layout core-netlist layout-png flow datasheet-plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -49,6 +49,17 @@ mismatch-corners: setup build
 		cat build/mismatch-corners/$$corner.txt; \
 	done; exit $$failed
 
+# the period model's curves at each corner, as CSV files under build/model/CORNER
+MODEL_CORNERS = typical slow fast
+.PHONY: model-curves
+model-curves: setup build
+	for corner in $(MODEL_CORNERS); do \
+		rm -rf build/model/$$corner; \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+		$(PYTHON) -m tick.model build/model/$$corner/spec/model/$$corner/model_parameters.json \
+			build/model/$$corner || exit 1; \
+	done
+
 # block benches at the crossed corners, outside CI: ss and 0 C at 1.32 V, ff and 70 C at 1.08 V,
 # and the transistor corners against the other passive corner (benches/crossings.toml).
 # ring_line sweeps 1.08 and 1.32 V itself, so it runs at the plain corners for the supply crossings.
@@ -82,3 +93,9 @@ core-netlist: layout
 
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core_png.py -rd gds=build/gds/tick_core.gds -rd png=doc/tick_core.png
+
+# the datasheet's curves: the model of make model-curves with the whole-timer points of a signoff run
+# of signoff/timer.toml (SIGNOFF_RUN, its build/signoff/timer folder)
+SIGNOFF_RUN ?= build/signoff/timer
+datasheet-plots:
+	$(PYTHON) -m tick.plots build/model $(SIGNOFF_RUN) doc

@@ -211,3 +211,53 @@ repaired, and the run that shows the repair is named.
        the gain from the settled answer to current steps into vbias and prints how far from settled
        it was.
      - bias_loop at every corner, in CI; Bias source design notes, Failures met
+
+Third review: the model and the sequencer's own bench and flow
+--------------------------------------------------------------
+
+The plan for the period model, the sequencer's testbench and reset test, and its OpenROAD flow was
+reviewed before they were built, with the specification, the plan of the whole timer, the findings
+above and the sequencer's RTL. The reviewer ran the stock flow on the RTL, Icarus on the RTL and on
+the flow's netlist, OpenSTA, and one-device ngspice runs with the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - A generated clock on the inverter that clocks the count stopped the stock clock tree step.
+       repair_clock_inverters cloned the inverter into five and deleted the pin that carried the
+       clock, and clock_tree_synthesis ended with signal 11.
+     - blocks the flow rows
+     - Both clocks are deleted before the clock tree step (flow/pre_cts.tcl) and the SDC is read
+       again after it, so the tree builder adds nothing and the inverter drives the count directly.
+     - flow bench, in CI
+   * - S2
+     - OpenSTA keeps times in single precision, so at the 5 ms edge of a 2.5 ms clock it steps by
+       0.5 ns. A hold slack of 0.16 to 0.20 ns on the count printed as 0.0000, and a violation of up
+       to about 0.25 ns would print as met.
+     - hides flow slack failures
+     - The sign-off timing run (flow/sta.tcl) sets the clock period to 1 us. Setup is then stricter
+       than at 400 Hz, and hold does not depend on the period. Both periods gave the same worst
+       slacks on the routed block.
+     - flow bench at slow and fast Liberty, in CI; Sequencer design notes, section Flow
+   * - S3
+     - The stock flow filled the core with decap cells (563 nW), built six sg13g2_buf_4 on the clock
+       and buffered the ports, 571 nW in all, and the power row would not see it.
+     - hides a power failure
+     - Fill cells without decap, no port buffers, no timing repair and no clock tree. The routed
+       block holds the synthesized cells and fill, and leaks the same 4.834 nW in the typical
+       Liberty.
+     - flow bench (synth_leakage_nw, routed_leakage_nw, added cells), in CI
+   * - S4
+     - The flow's own synthesis of the RTL leaks 5.43 nW, which would take the power row to about
+       8.03 nW with the other blocks at their budgets.
+     - risks power
+     - The flow starts from the netlist of rtl/synth.tcl (SYNTH_NETLIST_FILES), the one whose
+       leakage the timer bench counts.
+     - flow bench, in CI
