@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before any circuit was drawn, by reviewers who had only the
 specification and the plan. Each finding below is answered in the circuits, the logic or the
 benches, and each names the test or run that covers it. The benches that carry a row of
-the specification (timer, trim, tempco, line, hold, bias_start, bias_loop) run in CI through
+the specification (timer, trim, tempco, line, hold, bias_start, bias_loop, model, sequencer and
+flow) run in CI through
 ``signoff run signoff/timer.toml``, and the core's own bias_start through ``signoff run
 signoff/core.toml``. The block benches (bias_tc, ring_tc, ring_trim, ring_line,
 ring_start, restore, cosim, reset) carry no row, so signoff run leaves them out; they were run with
@@ -49,7 +50,8 @@ First review
      - Tracking lasts until the second rising clock edge after rst_n rises. Only rst_n restarts a
        stopped ring, which the datasheet states.
      - cosim bench (tracking for both clock levels at release); reset bench at slow and fast (a
-       20 us rst_n from power-up with the hold at 0 V), both outside CI
+       20 us rst_n from power-up with the hold at 0 V), both outside CI; the sequencer's testbench
+       in CI, and its planted fault tracking_phase_bit, which ends tracking on the first edge
    * - D5
      - A 1.6 to 1 trim range lopsided about code 16 does not reach the fast corner when rhigh carries
        a third of the resistance.
@@ -261,3 +263,44 @@ the flow's netlist, OpenSTA, and one-device ngspice runs with the kit's models.
      - The flow starts from the netlist of rtl/synth.tcl (SYNTH_NETLIST_FILES), the one whose
        leakage the timer bench counts.
      - flow bench, in CI
+   * - M1
+     - The ring's charge per period falls by 7 to 10 % for each e-fold of its current. Measured at
+       a fixed current, it would be 0.9 to 1.3 % off at 70 C, and 2.2 to 3.1 % at fast with the
+       typical current.
+     - risks model
+     - The model bench simulates the bias source first and injects I_bias / 32 into the ring at
+       each temperature of the corner.
+     - model bench at every corner, in CI (Period model notes, section Model bench)
+   * - M2
+     - With block runs at the corner's supply and the line term added again from 1.2 V, the supply
+       is counted twice, 1.25 % at the line allocation.
+     - risks model
+     - Every block run is made at the corner's supply, and the line and pedestal terms act only on
+       the difference from it. The pedestal's own supply slope, which the first model left out, is
+       measured too.
+     - model bench; two held-period runs at 1.08 and 1.32 V at typical against the model (+0.212
+       and +0.213 %), Period model notes, section Supply
+   * - M3
+     - A readout fault drawn in only the schematic or only the layout is caught by LVS and never
+       reaches the model, and a bias current taken as 32 times the readout's would follow the fault.
+     - hides the model fault
+     - The patch changes the schematic and the layout table together, and the model's bias current
+       is half the bias source's supply current, which the readout does not carry.
+     - [[fault]] readout_double_width in signoff/timer.toml (+105.2 % at typical on a patched copy)
+   * - M4
+     - Integrated from 100 Hz, flicker noise is cut by about four, and the noise frozen on the hold
+       at each refresh (0.087 % estimated) is not counted, so the jitter could read 0.013 % where
+       0.104 % is due.
+     - hides the jitter stretch row
+     - The ramp noise is weighted by sinc squared and integrated from 4 Hz. The noise frozen at a
+       refresh moves the period from one hold to the next, and is printed beside the jitter
+       (hold_sampled_pct, 0.073 to 0.080 %), not added to it.
+     - model bench, in CI; the stretch row is missed at slow (0.106 %) and listed in
+       signoff/pending
+   * - M5
+     - A whole-timer run to a sequenced refresh inside the model bench would simulate about 310 ms,
+       12 minutes of CPU at each corner.
+     - risks CI time
+     - The model bench's whole-timer run is a held-period run that stops at its first settled
+       period. One bench run at typical took 183 s of CPU and 119 s of wall time.
+     - model bench, in CI
