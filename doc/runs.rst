@@ -2,8 +2,9 @@ Recorded runs
 =============
 
 Every figure here names the run that made it. The rows of the specification are quoted from the CI
-run of commit 2d49091 (section CI below), ``bash .ci/run`` on a clean clone with a copy of
-shared beside it. In that run every whole-timer bench, and bias_start and bias_loop, simulate the
+run of commit 5843172 (section CI below), ``bash .ci/run`` on a clean clone with a copy of
+shared beside it. The runs of commits 2d49091 and 44bdf48 gave the same figures for every row that
+they ran. In that run every whole-timer bench, and bias_start and bias_loop, simulate the
 drawn core as Magic extracts it, with the parallel units of each transistor merged
 (build/extracted/tick_core_merged.spice, made by ``make core-netlist``). signoff/core.toml judges
 bias_start again on Magic's own extraction. The ring, trim bank, restorer and the top-level wires
@@ -196,6 +197,38 @@ cosim gave the same counts at slow and fast, and reset at slow tracked for 7.82 
 fast for 3.15 and 3.34 ms. The seven-flip-flop sequencer has not been run through cosim and reset at
 slow and fast.
 
+Model
+-----
+
+The model bench in the same CI run (Period model notes, where the fitted parameters are given):
+
+================================  ===========  ===========  ===========
+Figure                            slow         typical      fast
+================================  ===========  ===========  ===========
+model's code                      5            13           25
+period, model (ms)                9.9232       9.9072       9.8899
+period, transistors (ms)          9.9182       9.8983       9.8945
+model.error_pct                   0.051        0.090        0.047
+model.jitter_pct (estimate)       0.106        0.095        0.085
+hold_sampled_pct (estimate)       0.077        0.080        0.073
+================================  ===========  ===========  ===========
+
+The model bench gave the same figures on the working tree of 2026-12-23, one corner at a time,
+where one run at typical took 183 s of CPU and 119 s of wall time. ``make model-curves`` on that
+working tree wrote the same parameters, from which the datasheet's curves are drawn. Against the
+tempco and line benches of the CI run, the model lies within 0.37 % at 0, 27, 50 and 70 C (furthest
+at 50 C) and within 0.2 % at 1.08 and 1.32 V, at each corner's trimmed code.
+
+Sequencer testbench and flow
+----------------------------
+
+In the same CI run the sequencer bench made 89032 checks with no failure (the testbench and the
+reset test, each on the RTL and on the synthesized netlist), and the flow bench routed the
+sequencer with no violation, with worst setup and hold slack of 99.477 and 0.2522 ns at the slow
+Liberty and 99.785 and 0.1036 ns at the fast Liberty (5 % derate, clock at 1 us in the timing run).
+The routed netlist leaks 4.834 nW in the typical Liberty, as the synthesized one does. The runs are
+described in the Sequencer design notes, sections Logic testbench, Reset test and Flow.
+
 Planted faults
 --------------
 
@@ -205,11 +238,25 @@ patched copy of commit 3ca7524, drawn and extracted, bias_loop at typical gave -
 limit of -6 dB. signoff/timer.toml plants it through its [[fault]] entry, which rebuilds the merged
 extraction (``make core-netlist``).
 
+tests/faults/readout_double_width.patch draws the hold readout at 16 um for 8 um in the schematic
+and the layout table. In the CI run of commit 5843172 it moved model.error_pct to 101.1 to 106.3 %.
+tests/faults/tracking_phase_bit.patch decodes tracking from phase[1] instead of phase[0], and in the
+same run the sequencer bench counted 339 failures. bias_k_ratio gave -3.01 to -3.27 dB there.
+
 tests/faults/readout_gate_on_mid.patch joins the readout gate to mid instead of the hold in the layout
 script. signoff/core.toml plants it, and LVS caught it in the CI run of commit 2d49091.
 
 CI
 --
+
+``bash .ci/run`` on a clean clone of commit 5843172, with an empty HOME and a copy of shared beside
+it, on 8 cores with nothing else running, started at 02:51 on 2026-12-23. make build and make test
+passed (258 tests). ``signoff run signoff/core.toml`` ended SIGNOFF PASS, and ``signoff run
+signoff/timer.toml`` ended SIGNOFF PASS with 20 of 20 spec items passed in 2775 s and its three
+faults caught in 253 s. Every gating row was met. The stretch row jitter was missed at slow
+(0.106 %), and tempco_stretch was met. The whole CI run took 3061 s. The model bench took about
+2.5 minutes at each corner beside the other runs, and the hold run at fast, which started 32
+minutes into the spec check and was repeated at xtrtol = 2, again came last.
 
 ``bash .ci/run`` on a clean clone of commit 2d49091, with an empty HOME and a copy of shared beside
 it, on 8 cores with nothing else running, started at 23:03. make build and make test passed (150
