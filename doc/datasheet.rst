@@ -220,9 +220,12 @@ The jitter figure is an estimate from .noise, because ngspice has no periodic no
 devices are silent in transient. It counts the noise of the ring current and of the clamp level
 within one hold. The noise frozen on the hold at each refresh moves the period from one hold to the
 next by 0.073 to 0.080 % rms (hold_sampled_pct, model bench) and is not part of it. The stretch row
-is missed at slow by 0.006 %, and the two ramps are added in power, which is high for the noise that
-they share. The slack rows are judged on the sequencer's flow, whose slow and fast columns are the
-slow and fast Liberty of sg13g2_stdcell, not the timer's corners.
+is missed at slow by 0.006 %. The rising and falling ramps are added in power, as if uncorrelated,
+while noise that they share adds in amplitude and the pull-up's own noise cancels between them, so
+the estimate can lie on either side of the correlated figure (Period model notes, section Jitter).
+
+The slack rows are judged on the sequencer's flow, whose slow and fast columns are the slow and fast
+Liberty of sg13g2_stdcell, not the timer's corners.
 
 Power
 -----

@@ -294,7 +294,8 @@ the flow's netlist, OpenSTA, and one-device ngspice runs with the kit's models.
      - hides the jitter stretch row
      - The ramp noise is weighted by sinc squared and integrated from 4 Hz. The noise frozen at a
        refresh moves the period from one hold to the next, and is printed beside the jitter
-       (hold_sampled_pct, 0.073 to 0.080 %), not added to it.
+       (hold_sampled_pct, 0.073 to 0.080 %), not added to it. The rising and falling ramps are
+       added in power, and their correlation is not resolved.
      - model bench, in CI; the stretch row is missed at slow (0.106 %) and listed in
        signoff/pending
    * - M5

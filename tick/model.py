@@ -296,8 +296,7 @@ def period_jitter(parts, period, low=1 / HOLD_INTERVAL):
     """Rms period jitter in percent, and each part's share, from relative noise densities.
 
     parts maps a name to (frequency, relative density, weight), the weight being the share of the
-    period during which that noise acts. Parts add in power, which is an upper bound for noise that
-    two parts share.
+    period during which that noise acts. Parts add in power, as if they were uncorrelated.
     """
     if not parts:
         raise ModelError("no noise parts")

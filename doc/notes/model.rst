@@ -161,9 +161,14 @@ voltage noise is read on vhi. Each ramp integrates its current, so a tick period
 current noise over the period. The rms jitter is therefore the root of the relative noise density
 squared, weighted by the square of sinc(pi f T_tick), integrated from 4 Hz (one hold) to 1 MHz. The rising and
 falling noise each count for half the period and the clamp noise for all of it, and the three add in
-power. That is an upper bound for the noise that the two ramps share (the readout and the input
-mirror), which then adds in amplitude over the period and not in power. Noise below 4 Hz moves the
-period from one hold to the next and is left out of jitter_pct.
+power, as if they were uncorrelated. They are not. Noise of the readout and of the ring's input
+mirror sets both the pull-up and the sink, so it moves the rising and the falling current the same
+way and adds in amplitude over the period, which the power sum understates by up to a factor of
+1.41. The pull-up's own noise raises the rising current and lowers the falling one by the same
+amount, so over a period it cancels, which the power sum overstates. .noise gives power densities
+without their signs, and the two effects have not been separated, so the estimate can lie on either
+side of the correlated figure. Noise below 4 Hz moves the period from one hold to the next and is
+left out of jitter_pct.
 
 The ring current noise is close to shot noise. At typical the rising current (154 pA) has a relative
 density of 4.7e-5 per root hertz above 1 kHz, against 4.6e-5 for its shot noise, and the falling
@@ -193,8 +198,8 @@ hold_sampled_pct                  0.077        0.080        0.073
 
 The estimate meets the specification's stretch goal of 0.1 % rms at typical and fast and misses it
 at slow by 0.006 %, where the ring current is lowest (125 pA on the rising ramp) and its shot noise
-the largest share. The power sum of the two ramps makes the estimate high for the noise that they
-share, so the slow figure is an upper estimate, and the row gates nothing.
+the largest share. The row gates nothing. Because the ramps are added in power (see above), the
+estimate at typical (0.095 %) does not show that the stretch goal is met there either.
 
 Curves
 ------
