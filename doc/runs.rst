@@ -263,8 +263,8 @@ it, on 8 cores with nothing else running, started at 23:03. make build and make 
 tests), and ``signoff run signoff/core.toml`` ended SIGNOFF PASS (DRC, LVS, extraction, bias_start
 at every corner, the layout fault caught). ``signoff run signoff/timer.toml`` ended SIGNOFF OPEN
 after 2770 s of its spec check with 12 of 20 spec items passed: every row was met, and the 8 that
-failed are the rows of the model, the sequencer bench and the flow, which are not built and stand in
-signoff/pending. The bias_k_ratio fault was caught (bias_loop -3.01 to -3.27 dB). The whole CI run
+failed are the rows of the model, the sequencer bench and the flow, which were not built then and
+stood in signoff/pending. The bias_k_ratio fault was caught (bias_loop -3.01 to -3.27 dB). The whole CI run
 took 2823 s.
 
 Every whole-timer run stopped once its record held what was measured (Timer design notes, section

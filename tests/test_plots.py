@@ -4,19 +4,10 @@ import pytest
 
 from tick import plots
 
-PARAMETERS = {
-    "vdd": 1.2,
-    "n": [1.0, 0.0],
-    "r_ppd": [3.9e6, 0.0, 0.0],
-    "r_high": [0.4e6, 0.0, 0.0],
-    "charge": [0.75e-12, 0.0, 0.0],
-    "pedestal": [0.0, 0.0, 0.0],
-    "leakage": [1e-15, 0.0, 0.0],
-    "readout_slope": 1.4,
-    "c0_over_cu": 37.6,
-    "line_per_volt": 0.0,
-    "pedestal_per_volt": 0.0,
-}
+from test_model import flat
+
+# the flat set of the model's tests, with 1 fA discharging the hold
+PARAMETERS = flat(leakage=[1e-15, 0.0, 0.0])
 
 LOGS = {
     "tempco": "code = 14\nperiod_0c_ms = 10.07\nperiod_27c_ms = 10.09\nperiod_50c_ms = 10.11\nperiod_70c_ms = 10.02\n",
