@@ -402,9 +402,7 @@ def ring_noise_run(corner, held, levels):
 def timer_run(corner, code, longest):
     """The held period of the whole timer, as bench.hold_period takes it, and the time from the
     opening of the hold to the middle of that period."""
-    stop = bench.RELEASE + bench.SETTLE_MAX + 2 * longest
-    data = bench.run_timer(corner, "model_timer", code, corner.temp, corner.vdd, stop,
-                           until=lambda record: bench.settled(record, corner.vdd) is not None)
+    data = bench.held_record(corner, "model_timer", code, corner.temp, corner.vdd, longest)
     period = bench.held_period_in_run(data, corner.vdd, "model_timer")
     _, start = bench.settled(data, corner.vdd)
     openings = measure.crossings(data["time"], data["v(xtimer.sample)"], corner.vdd / 2, "fall")

@@ -308,9 +308,13 @@ def hold_period(corner, name, code, temp, vdd, longest):
     The run is stopped at the end of the first settled tick period, and fails if none has settled by
     SETTLE_MAX after reset with two periods of at most `longest` seconds to spare.
     """
+    return held_period_in_run(held_record(corner, name, code, temp, vdd, longest), vdd, name)
+
+
+def held_record(corner, name, code, temp, vdd, longest):
+    """The record of a held-period run, stopped at the end of its first settled tick period."""
     stop = RELEASE + SETTLE_MAX + 2 * longest
-    data = run_timer(corner, name, code, temp, vdd, stop, until=lambda record: settled(record, vdd) is not None)
-    return held_period_in_run(data, vdd, name)
+    return run_timer(corner, name, code, temp, vdd, stop, until=lambda record: settled(record, vdd) is not None)
 
 
 def held_period_in_run(data, vdd, label):
