@@ -258,6 +258,12 @@ faults caught in 253 s. Every gating row was met. The stretch row jitter was mis
 2.5 minutes at each corner beside the other runs, and the hold run at fast, which started 32
 minutes into the spec check and was repeated at xtrtol = 2, again came last.
 
+CI ran again on a clean clone of commit e07fa86, which gives the model bench and the held-period
+benches one harness function for the record of a held-period run and corrects the jitter
+estimate's description. Both configurations ended SIGNOFF PASS, 258 tests passed, every row's
+figure in values.csv was the same as in the run of 5843172, the three faults were caught and the
+run took 3010 s.
+
 ``bash .ci/run`` on a clean clone of commit 2d49091, with an empty HOME and a copy of shared beside
 it, on 8 cores with nothing else running, started at 23:03. make build and make test passed (150
 tests), and ``signoff run signoff/core.toml`` ended SIGNOFF PASS (DRC, LVS, extraction, bias_start
