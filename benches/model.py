@@ -471,8 +471,10 @@ def main():
                                        copies[temp]) for temp in TEMPERATURES}
         code_jobs = {code: pool.submit(ring_run, corner, f"code{code}", model.TRIM_TEMP, corner.vdd, code,
                                        copies[model.TRIM_TEMP]) for code in TRIM_CODES}
-        line_jobs = {vdd: pool.submit(ring_run, corner, f"{vdd:g}v".replace(".", "p"), model.TRIM_TEMP, vdd,
-                                      model.MEASURE_CODE, copies[model.TRIM_TEMP]) for vdd in LINE_SUPPLIES}
+        # at slow and fast the ring run at 27 C and the corner's supply serves as a line point too
+        line_jobs = {vdd: ring_jobs[model.TRIM_TEMP] if vdd == corner.vdd else
+                     pool.submit(ring_run, corner, f"{vdd:g}v".replace(".", "p"), model.TRIM_TEMP, vdd,
+                                 model.MEASURE_CODE, copies[model.TRIM_TEMP]) for vdd in LINE_SUPPLIES}
         held_job = pool.submit(held_run, corner, held_levels)
         sampled_job = pool.submit(sampled_run, corner, held_levels[corner.temp])
         rings = {temp: job.result() for temp, job in ring_jobs.items()}

@@ -10,16 +10,17 @@ class MeasureError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, names, scale="time"):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, whose first
+    column is the scale (time, or frequency for a spectrum)."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: no 'time' header")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: no '{scale}' header")
     if not rows:
         raise MeasureError(f"{path}: no data rows")
     try:
@@ -28,21 +29,21 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path}: unparsed row: {error}") from error
     if data.ndim != 2 or data.shape[1] != len(header):
         raise MeasureError(f"{path}: ragged rows")
-    return _columns(path, header, data, names)
+    return _columns(path, header, data, names, scale)
 
 
-def _columns(path, header, data, names):
-    """The time column and the named ones of a table whose first column is time."""
+def _columns(path, header, data, names, scale="time"):
+    """The scale column and the named ones of a table whose first column is the scale."""
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite value")
     lowered = [name.lower() for name in header]
-    columns = {"time": data[:, 0]}
+    columns = {scale: data[:, 0]}
     for name in names:
         if name.lower() not in lowered:
             raise MeasureError(f"{path}: no column {name}")
         columns[name] = data[:, lowered.index(name.lower())]
-    if np.any(np.diff(columns["time"]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+    if np.any(np.diff(columns[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return columns
 
 

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tick import measure
+
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 KELVIN = 273.15
@@ -343,24 +345,17 @@ def read_spectrum(path):
     """Frequency and density columns of an ngspice wrdata file of one noise spectrum, written with
     wr_singlescale and wr_vecnames."""
     try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from error
-    if not lines or len(lines[0]) != 2 or lines[0][0].lower() != "frequency":
-        raise ModelError(f"{path}: header is not frequency and one spectrum")
-    try:
-        data = np.array(lines[1:], dtype=float)
-    except ValueError as error:
-        raise ModelError(f"{path}: unparsed row: {error}") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 2:
-        raise ModelError(f"{path}: needs two columns and at least two rows")
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: non-finite value")
-    if np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        columns = measure.read_wrdata(path, ["onoise_spectrum"], scale="frequency")
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    frequency, density = columns["frequency"], columns["onoise_spectrum"]
+    if frequency.size < 2:
+        raise ModelError(f"{path}: needs at least two rows")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise ModelError(f"{path}: frequencies are not positive and rising")
-    if np.any(data[:, 1] < 0):
+    if np.any(density < 0):
         raise ModelError(f"{path}: negative density")
-    return data[:, 0], data[:, 1]
+    return frequency, density
 
 
 # curves

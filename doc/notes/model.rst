@@ -252,7 +252,8 @@ Operating point of the forced ring at fast
 One run named twice at slow and fast
   At slow and fast the corner's supply is one of the two line supplies, so the bias and pedestal runs
   at 27 C were submitted twice under one name, and the two ngspice runs wrote the same rawfile at
-  slow. Each point of those runs is now made once.
+  slow. Each point of those runs is now made once, and the ring run at 27 C and the corner's supply
+  also serves as a line point (at slow, printed figures the same as in the CI run of e07fa86).
 
 Line term without the pedestal
   The first model took the line sensitivity from the ring and the bias alone and gave 0.018 %/V at
