@@ -262,7 +262,9 @@ CI ran again on a clean clone of commit e07fa86, which gives the model bench and
 benches one harness function for the record of a held-period run and corrects the jitter
 estimate's description. Both configurations ended SIGNOFF PASS, 258 tests passed, every row's
 figure in values.csv was the same as in the run of 5843172, the three faults were caught and the
-run took 3010 s.
+run took 3010 s. The CI run of commit b5a2f0a, which reads noise spectra with the wrdata reader
+and stops the model bench from running one ring point twice at slow and fast, ended the same way
+with the same figures in values.csv and took 3073 s.
 
 ``bash .ci/run`` on a clean clone of commit 2d49091, with an empty HOME and a copy of shared beside
 it, on 8 cores with nothing else running, started at 23:03. make build and make test passed (150
