@@ -37,8 +37,9 @@ Output                        not stated in the summary   regenerative level res
                                                                                               about 4 fJ per ns of edge
 Sequencing                    not stated in the summary   SystemVerilog sequencer, divide by  refresh timing and the 10 ms tick come
                                                           4 then 25 states                    from one counter chain
-Power                         100 to 150 pW               at most 8 nW                        the sequencer's leakage at 1.2 V is about
-                                                                                              4.8 nW of it
+Power                         100 to 150 pW               6.87 nW at typical and 27 C,        the sequencer's leakage at 1.2 V is about
+                                                          191 nW at fast (CI run of commit    4.8 nW of it
+                                                          5843172)
 ============================  ==========================  ==================================  ============================================
 
 The summary also notes that the published timer needs three reference voltages to bias its analog

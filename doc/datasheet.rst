@@ -3,7 +3,8 @@ onager-tick datasheet
 
 onager-tick is a program-and-hold wake-up timer for IHP SG13G2, delivered as hard IP for an
 intraocular-pressure implant SoC. It gives the SoC a 10 ms tick, held within 5 % from 0 to 70 C,
-at under 8 nW from the 1.2 V rail, where the implant has no room for a crystal.
+at under 8 nW at typical and 27 C (191 nW at the fast corner, in the CI run of commit 5843172) from
+the 1.2 V rail, where the implant has no room for a crystal.
 
 A temperature-compensated beta-multiplier current source runs for one ring period in every 100. Its
 bias voltage is sampled through two stacked sg13_hv switches onto a 10 pF cap_cmim hold capacitor,
@@ -344,5 +345,6 @@ International Solid-State Circuits Conference, 2009). It runs from a 1.2 V rail 
 instead of 600 mV in 0.13 um CMOS, refreshes every 250 ms instead of every 2 to 4 minutes because
 of the kit's hold leakage at 70 C, holds the bias with sg13_hv devices, compensates temperature with
 an rppd and rhigh mix against a rising ring swing, and adds a five-bit trim, a level restorer and a
-sequencer. It draws at most 8 nW where the published timer drew 100 to 150 pW, most of it in the
-sequencer's leakage. Changes from the published timer (doc/) gives each change with its reason.
+sequencer. It draws 6.87 nW at typical and 27 C and 191 nW at the fast corner, where the published
+timer drew 100 to 150 pW, most of it in the sequencer's leakage. Changes from the published timer
+(doc/) gives each change with its reason.

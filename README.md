@@ -1,8 +1,9 @@
 # onager-tick
 
 onager-tick is a program-and-hold wake-up timer, hard IP for an intraocular-pressure implant SoC on
-IHP SG13G2. It gives the SoC a 10 ms tick, held within 5 % from 0 to 70 C at under 8 nW, in place
-of a crystal that the implant has no room for.
+IHP SG13G2. It gives the SoC a 10 ms tick, held within 5 % from 0 to 70 C at under 8 nW at
+typical and 27 C (191 nW at the fast corner, in the CI run of commit 5843172), in place of a crystal
+that the implant has no room for.
 
 A temperature-compensated beta-multiplier current source runs for one ring period in every 100. Its
 bias voltage is sampled through stacked sg13_hv switches onto a 10 pF hold capacitor, the source is
