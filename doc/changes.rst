@@ -37,8 +37,8 @@ Output                        not stated in the summary   regenerative level res
                                                                                               about 4 fJ per ns of edge
 Sequencing                    not stated in the summary   SystemVerilog sequencer, divide by  refresh timing and the 10 ms tick come
                                                           4 then 25 states                    from one counter chain
-Power                         100 to 150 pW               6.87 nW at typical and 27 C,        the sequencer's leakage at 1.2 V is about
-                                                          191 nW at fast (CI run of commit    4.8 nW of it
+Power                         100 to 150 pW               6.87 nW at typical and 27 C,        the sequencer's leakage is about 4.8 nW of
+                                                          191 nW at fast (CI run of commit    it at typical and 185 nW at fast
                                                           5843172)
 ============================  ==========================  ==================================  ============================================
 

@@ -3,8 +3,8 @@ onager-tick datasheet
 
 onager-tick is a program-and-hold wake-up timer for IHP SG13G2, delivered as hard IP for an
 intraocular-pressure implant SoC. It gives the SoC a 10 ms tick, held within 5 % from 0 to 70 C,
-at under 8 nW at typical and 27 C (191 nW at the fast corner, in the CI run of commit 5843172) from
-the 1.2 V rail, where the implant has no room for a crystal.
+at under 8 nW from the 1.2 V rail at typical and 27 C (191 nW at the fast corner, in the CI run of
+commit 5843172), where the implant has no room for a crystal.
 
 A temperature-compensated beta-multiplier current source runs for one ring period in every 100. Its
 bias voltage is sampled through two stacked sg13_hv switches onto a 10 pF cap_cmim hold capacitor,
