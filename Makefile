@@ -80,11 +80,14 @@ crossings: setup build
 
 # the drawn core from the kit's PCells, and its picture in the layout notes
 KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# the kit's PCell library writes each module to $TMPDIR/MODULE_pre.py and deletes it once loaded, so
+# two runs on one TMPDIR delete each other's file: each run gets a temporary folder of its own
+KLAYOUT = tmp=$$(mktemp -d) && trap 'rm -rf "$$tmp"' EXIT && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_TECH) klayout
 
 # the layout is always drawn afresh, so a patched copy of the script never meets an older GDS
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core.py -rd out=build/gds/tick_core.gds
+	$(KLAYOUT) -zz -r layout/tick_core.py -rd out=build/gds/tick_core.gds
 
 # the whole-timer benches simulate Magic's extraction with the parallel units merged
 core-netlist: layout
@@ -92,7 +95,7 @@ core-netlist: layout
 	$(PYTHON) -m tick.reduce build/extracted/tick_core.spice build/extracted/tick_core_merged.spice
 
 layout-png: layout
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/tick_core_png.py -rd gds=build/gds/tick_core.gds -rd png=doc/tick_core.png
+	$(KLAYOUT) -zz -r layout/tick_core_png.py -rd gds=build/gds/tick_core.gds -rd png=doc/tick_core.png
 
 # the datasheet's curves: the model of make model-curves with the whole-timer points of a signoff run
 # of signoff/timer.toml (SIGNOFF_RUN, its build/signoff/timer folder)

@@ -186,3 +186,11 @@ Operating point of the bias on the drawn core
   ngspice's transient fallback ends. The schematic does the same once the output diode or the
   second device is split into its drawn units, so it comes from the Newton path and not from a
   layout fault. Which points fail changed with every nodeset and gmin tried.
+
+Layout drawn in two copies at once
+  The kit's PCell library writes each module to $TMPDIR/MODULE_pre.py, loads it and deletes it, so
+  two KLayout runs on one TMPDIR can delete each other's file. In the CI run of commit 3f945e7 the
+  builds of two planted faults drew tick_core together, and one stopped with FileNotFoundError for
+  /tmp/via_stack_code_pre.py and "no PCell rppd"; with four copies of the project drawing at once,
+  3 of 12 runs failed so. Each KLayout run of the Makefile now has a temporary folder of its own, and
+  20 of 20 such runs passed with the same geometry (KLayout's LayoutDiff).
